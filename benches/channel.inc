@@ -1,0 +1,24 @@
+* written by benches/channel.py: reader, coupled coils and tank, and the supply with its ripple
+.param tuning_c=7.91572e-11
+.param drive_per_volt=6.34472
+
+* supply through a real source impedance
+vsupply sup0 0 {vdd}
+vsquare square 0 pulse(-0.5 0.5 {ripple_start-0.5n} 1n 1n 24n 50n)
+bripple sup1 sup0 v={ripple_mvpp*1e-3}*v(square)*(time>{ripple_start})*(time<{ripple_start+20u})
+rsupply sup1 sup2 10
+lsupply sup2 vdd 1n
+
+* reader: series-tuned primary from a 25 ohm source
+bdrive drive 0 v={drive_per_volt*carrier_mv*1e-3}*v(env)*sin(2.5132741e+08*time)
+rsource drive pri1 25
+cprimary pri1 pri2 {tuning_c}
+lprimary pri2 pri3 2e-07
+rprimary pri3 0 0.6886
+kcoupling lprimary lsecondary 0.02
+
+* secondary coil, tank and harvester across RF and VDD
+lsecondary rf sec1 2e-07
+rsecondary sec1 vdd 0.6886
+ctank rf vdd {tuning_c}
+rharvester rf vdd 215

@@ -1,0 +1,16 @@
+ferdet ripple_idle
+.param carrier_mv=220 ripple_mvpp=100 ripple_start=1u
+.include receiver.inc
+.include ../tests/cases/ripple_burst.inc
+
+.save v(clk) v(data) v(xdut.env) v(xdut.comp) v(vdd)
+.tran 1n 31u
+
+.meas tran ripple_seen_v pp v(vdd) from=2u to=20u
+.meas tran ripple_seen_mvpp param='ripple_seen_v*1e3'
+
+.control
+run
+wrdata waves.txt v(clk) v(data) v(xdut.env) v(xdut.comp)
+.endc
+.end

@@ -1,0 +1,68 @@
+ferdet threshold
+.param carrier_mv=100
+
+vsupply vdd 0 {vdd}
+venable en 0 {vdd}
+rtrim1 trim1 0 1k
+xbias vdd 0 en vdd trim1 nb pb ferdet_bias
+xdet vdd 0 rf nb vs vr ferdet_detector
+xcmp vdd 0 vs vr nb pb comp ferdet_comparator
+xhold vdd 0 comp nb pb env ferdet_hold
+xload envload env vdd 0 sg13g2_inv_1
+
+* carrier step from a 200 ohm source, on from 50 ns with 2 ns edges
+vrfdc rfdc 0 {vdd}
+venvelope step 0 pwl(0 0 50n 0 52n 1)
+bcarrier rfsource rfdc v={carrier_mv*1e-3}*v(step)*sin(2*3.14159265*40e6*time)
+rrf rfsource rf 200
+
+.save v(env) v(vdd) v(vs) v(vr)
+
+* bisection over settled steps, from rest each time: a step counts as detected
+* when ENV stays high over the last 200 ns of a 700 ns carrier
+.control
+let low = 40
+let high = 250
+let steps = 0
+while steps < 9
+  setplot const
+  if steps = 0
+    let middle = low
+  else
+    if steps = 1
+      let middle = high
+    else
+      let middle = (low + high)/2
+    end
+  end
+  alterparam carrier_mv = $&middle
+  reset
+  tran 0.5n 700n
+  meas tran env_end min v(env) from=500n to=700n
+  let seen = env_end gt 0.5*v(vdd)[0]
+  set seen_flag = $&seen
+  setplot const
+  if steps = 0
+    let seen_at_low = $seen_flag
+  end
+  if steps = 1
+    let seen_at_high = $seen_flag
+  end
+  if steps > 1
+    if $seen_flag
+      let high = middle
+    else
+      let low = middle
+    end
+  end
+  let steps = steps + 1
+end
+* an answer only when 40 mV is missed and 250 mV is seen
+if seen_at_low = 0
+  if seen_at_high = 1
+    let carrier_mv = (low + high)/2
+    print carrier_mv
+  end
+end
+.endc
+.end

@@ -1,0 +1,165 @@
+.subckt ferdet_demod_inv Y A VDD VSS
+* minimum size, every load here is a few gates
+xn Y A VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* twice the nmos width for roughly equal edges
+xp Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+.ends ferdet_demod_inv
+
+.subckt ferdet_demod_nand Y A B VDD VSS
+* stacked pair at twice the inverter width
+xna Y A MID VSS sg13_lv_nmos w=0.3u l=0.13u
+* stacked pair at twice the inverter width
+xnb MID B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* parallel pull-up, same width as the inverter
+xpa Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+* parallel pull-up, same width as the inverter
+xpb Y B VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+.ends ferdet_demod_nand
+
+.subckt ferdet_demod_nor Y A B VDD VSS
+* parallel pull-down, same width as the inverter
+xna Y A VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* parallel pull-down, same width as the inverter
+xnb Y B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* stacked pull-up at twice the inverter width
+xpa MID A VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+* stacked pull-up at twice the inverter width
+xpb Y B MID VDD sg13_lv_pmos w=0.6u l=0.13u
+.ends ferdet_demod_nor
+
+.subckt ferdet_demod_pass A Y N P VDD VSS
+* minimum size, it only moves a gate load
+xn A N Y VSS sg13_lv_nmos w=0.15u l=0.13u
+* minimum size, it only moves a gate load
+xp A P Y VDD sg13_lv_pmos w=0.15u l=0.13u
+.ends ferdet_demod_pass
+
+.subckt ferdet_demod_delay Y A VDD VSS side=3u
+* long channel starves the edge into the mim load for a few ns
+xn Y A VSS VSS sg13_lv_nmos w=0.15u l=3u
+* four times the nmos width matches rise and fall
+xp Y A VDD VDD sg13_lv_pmos w=0.6u l=3u
+* 3u square gives about 3 ns at tt, 4.5u about 4.5 ns
+xc Y VSS cap_cmim w={side} l={side}
+.ends ferdet_demod_delay
+
+.subckt ferdet_demod VDD VSS EN ENV NB PB DATA CLK
+* NB is not used, the block only sources current
+
+* enable and input buffer
+xenb ENB EN VDD VSS ferdet_demod_inv
+xenvb ENVB ENV VDD VSS ferdet_demod_inv
+xenvp ENVP ENVB VDD VSS ferdet_demod_inv
+
+* edge delays
+* D1 sets the latch strobe, D2 the reset width, about 3.8 and 4.6 ns at tt
+xd1x D1X ENVP VDD VSS ferdet_demod_delay
+xd1 D1 D1X VDD VSS ferdet_demod_inv
+xd1b D1B D1 VDD VSS ferdet_demod_inv
+xd2x D2X D1 VDD VSS ferdet_demod_delay side=4.5u
+xd2 D2 D2X VDD VSS ferdet_demod_inv
+xd2b D2B D2 VDD VSS ferdet_demod_inv
+
+* latch strobe, from ENV rising to D1 rising
+xfire FIREB ENVP D1B VDD VSS ferdet_demod_nand
+
+* reset pulses
+* RST1 and RST2 both start one D1 delay after their ENV edge and last one D2 delay, so C1 and C2
+* lose the same charge and the reset-width offset cancels. EN low holds both capacitors at VSS.
+xrise RISEB D1 D2B VDD VSS ferdet_demod_nand
+xrst1 RST1 RISEB EN VDD VSS ferdet_demod_nand
+xfall FALLB D1B D2 VDD VSS ferdet_demod_nand
+xrst2 RST2 FALLB EN VDD VSS ferdet_demod_nand
+
+* steering, both switches open while EN is low
+xs1b S1B ENVP EN VDD VSS ferdet_demod_nand
+xs2b S2B ENVB EN VDD VSS ferdet_demod_nand
+
+* i_demod source
+* 1.6 times the 100 nA unit on PB gives 160 nA
+xsrc SRC PB VDD VDD sg13_lv_pmos w=1.6u l=2u
+* wide enough to drop only a few mV at 160 nA
+xsw1 V1 S1B SRC VDD sg13_lv_pmos w=0.5u l=0.13u
+* same as the C1 switch so the injected charge matches
+xsw2 V2 S2B SRC VDD sg13_lv_pmos w=0.5u l=0.13u
+
+* c1 and c2, 11 and 9 equal units for the 55:45 ratio
+* unit of about 22 fF, perimeter included, so the ratio holds over the cap corner
+xc1u0 V1 VSS cap_cmim w=3.8u l=3.8u
+xc1u1 V1 VSS cap_cmim w=3.8u l=3.8u
+xc1u2 V1 VSS cap_cmim w=3.8u l=3.8u
+xc1u3 V1 VSS cap_cmim w=3.8u l=3.8u
+xc1u4 V1 VSS cap_cmim w=3.8u l=3.8u
+xc1u5 V1 VSS cap_cmim w=3.8u l=3.8u
+xc1u6 V1 VSS cap_cmim w=3.8u l=3.8u
+xc1u7 V1 VSS cap_cmim w=3.8u l=3.8u
+xc1u8 V1 VSS cap_cmim w=3.8u l=3.8u
+xc1u9 V1 VSS cap_cmim w=3.8u l=3.8u
+xc1u10 V1 VSS cap_cmim w=3.8u l=3.8u
+xc2u0 V2 VSS cap_cmim w=3.8u l=3.8u
+xc2u1 V2 VSS cap_cmim w=3.8u l=3.8u
+xc2u2 V2 VSS cap_cmim w=3.8u l=3.8u
+xc2u3 V2 VSS cap_cmim w=3.8u l=3.8u
+xc2u4 V2 VSS cap_cmim w=3.8u l=3.8u
+xc2u5 V2 VSS cap_cmim w=3.8u l=3.8u
+xc2u6 V2 VSS cap_cmim w=3.8u l=3.8u
+xc2u7 V2 VSS cap_cmim w=3.8u l=3.8u
+xc2u8 V2 VSS cap_cmim w=3.8u l=3.8u
+* estimated wire load, routed alike
+xw1 V1 VSS cparasitic c=2f
+xw2 V2 VSS cparasitic c=2f
+
+* capacitor resets
+* 1u discharges 250 fF within a fraction of the reset pulse
+xr1 V1 RST1 VSS VSS sg13_lv_nmos w=1u l=0.13u
+* matches the C1 reset
+xr2 V2 RST2 VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* latch, pmos input strongarm
+* wide tail so the pair, not the switch, sets the current
+xtail TAIL FIREB VDD VDD sg13_lv_pmos w=1u l=0.13u
+* 1 um2 keeps the offset to a few mV, a few ns of high time at slow
+* well on TAIL so the pair still conducts with inputs near 0.8 V at 1.08 V
+xin1 X1 V1 TAIL TAIL sg13_lv_pmos w=1u l=1u
+* matches xin1
+xin2 X2 V2 TAIL TAIL sg13_lv_pmos w=1u l=1u
+* cross-coupled pair, small for low switched charge
+xcp1 VOTE0 VOTE1 X1 VDD sg13_lv_pmos w=0.5u l=0.13u
+* matches xcp1
+xcp2 VOTE1 VOTE0 X2 VDD sg13_lv_pmos w=0.5u l=0.13u
+* cross-coupled pair, small for low switched charge
+xcn1 VOTE0 VOTE1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* matches xcn1
+xcn2 VOTE1 VOTE0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* minimum reset switches
+xrx1 X1 FIREB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* minimum reset switches
+xrx2 X2 FIREB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* minimum reset switches
+xro1 VOTE0 FIREB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* minimum reset switches
+xro2 VOTE1 FIREB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* decision latch, q high for a '1'
+xq Q VOTE0 QB VDD VSS ferdet_demod_nor
+xqb QB VOTE1 Q VDD VSS ferdet_demod_nor
+
+* output register on ENV falling
+xma Q MA ENVP ENVB VDD VSS ferdet_demod_pass
+xmb MB MA VDD VSS ferdet_demod_inv
+xmf MF MB VDD VSS ferdet_demod_inv
+xmk MF MA ENVB ENVP VDD VSS ferdet_demod_pass
+xsa MB SA ENVB ENVP VDD VSS ferdet_demod_pass
+xsb SB SA VDD VSS ferdet_demod_inv
+xsf SF SB VDD VSS ferdet_demod_inv
+xsk SF SA ENVP ENVB VDD VSS ferdet_demod_pass
+
+* outputs, low while EN is low
+xdata DATA ENB SA VDD VSS ferdet_demod_nor
+xclk CLK ENB ENVB VDD VSS ferdet_demod_nor
+* estimated wire load to the next block
+xwd DATA VSS cparasitic c=2f
+* estimated wire load to the next block
+xwc CLK VSS cparasitic c=2f
+
+.ends ferdet_demod

@@ -1,0 +1,50 @@
+.subckt ferdet_detector VDD VSS RF NB VS VR
+
+* signal diode, two half units
+* 4 um2 each for matching; short and wide so the diode rests at an inversion coefficient
+* near 0.1 and stays exponential up to the trip, while its gate capacitance, which couples
+* the carrier onto VS, stays below a tenth of C_S
+xsig0 VS VS RF WELL sg13_lv_pmos w=8u l=0.5u
+xsig1 VS VS RF WELL sg13_lv_pmos w=8u l=0.5u
+
+* replica diode, ten half units on the supply
+* five times the signal width at the same sink, so VR sits near n*U_T*ln 5 above VS at rest
+xrep0 VR VR VDD VDD sg13_lv_pmos w=8u l=0.5u
+xrep1 VR VR VDD VDD sg13_lv_pmos w=8u l=0.5u
+xrep2 VR VR VDD VDD sg13_lv_pmos w=8u l=0.5u
+xrep3 VR VR VDD VDD sg13_lv_pmos w=8u l=0.5u
+xrep4 VR VR VDD VDD sg13_lv_pmos w=8u l=0.5u
+xrep5 VR VR VDD VDD sg13_lv_pmos w=8u l=0.5u
+xrep6 VR VR VDD VDD sg13_lv_pmos w=8u l=0.5u
+xrep7 VR VR VDD VDD sg13_lv_pmos w=8u l=0.5u
+xrep8 VR VR VDD VDD sg13_lv_pmos w=8u l=0.5u
+xrep9 VR VR VDD VDD sg13_lv_pmos w=8u l=0.5u
+
+* equal sinks
+* 400 nA each from NB (about 530 nA at their drain level); with C_S this gives a
+* release slew near 2.7 mV/ns and k near 2
+xsinks0 VS NB VSS VSS sg13_lv_nmos w=2u l=2u
+xsinks1 VS NB VSS VSS sg13_lv_nmos w=2u l=2u
+xsinkr0 VR NB VSS VSS sg13_lv_nmos w=2u l=2u
+xsinkr1 VR NB VSS VSS sg13_lv_nmos w=2u l=2u
+
+* node capacitance to VDD, equal on both nodes
+* 200 fF sets k = I_D*T/(C_S*n*U_T) near 2 at tt; the replica's larger gate area stands in for part of its share
+xcs VDD VS cap_cmim w=11.5u l=11.5u
+xcr VDD VR cap_cmim w=10.5u l=10.5u
+
+* signal well follows the higher of RF and VS
+* small devices, the well only needs its junction charge
+xwell0 WELL VS RF WELL sg13_lv_pmos w=0.5u l=0.5u
+xwell1 WELL RF VS WELL sg13_lv_pmos w=0.5u l=0.5u
+
+* follower of VR for the clamp
+* 100 nA through a narrow device sets VF about 0.25 V below VR
+xfollow VDD VR VF VSS sg13_lv_nmos w=0.5u l=2u
+xfollows VF NB VSS VSS sg13_lv_nmos w=1u l=2u
+
+* vs clamp
+* wide and short so that it takes microamps a little above its onset near VR + 60 mV
+xclamp VSS VF VS VDD sg13_lv_pmos w=10u l=0.5u
+
+.ends ferdet_detector
