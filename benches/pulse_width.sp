@@ -4,13 +4,12 @@ ferdet pulse_width
 .include ../tests/cases/pulse_width.inc
 
 .save v(rfdiff) v(clk) v(data) v(xdut.env) v(xdut.comp) v(rf) v(vdd)
-.tran 1n 40u
 
 .meas tran carrier_peak_v max v(rfdiff) from=3.4u to=3.7u
 .meas tran carrier_peak_mv param='carrier_peak_v*1e3'
 
 .control
-run
+tran 1n 40u
 wrdata waves.txt v(clk) v(data) v(xdut.env) v(xdut.comp)
 .endc
 .end

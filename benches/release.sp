@@ -18,7 +18,7 @@ xcmp vdd 0 vs vr nb pb comp ferdet_comparator
 xload ld comp vdd 0 sg13g2_inv_1
 
 .tran 0.5n 3.5u
-.meas tran release_s trig v(env) val={carrier_mv*0.5e-3} fall=1 targ v(comp) val={vdd/2} fall=1
+.meas tran release_s trig v(env) val={carrier_mv*0.5e-3} fall=1 targ v(comp) val={vdd/2} td={tcut} fall=1
 .meas tran release_ns param='release_s*1e9'
 .meas tran vs_rest avg v(vs) from=0.7u to=0.95u
 .meas tran vr_rest avg v(vr) from=0.7u to=0.95u

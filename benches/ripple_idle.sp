@@ -4,13 +4,12 @@ ferdet ripple_idle
 .include ../tests/cases/ripple_burst.inc
 
 .save v(clk) v(data) v(xdut.env) v(xdut.comp) v(vdd)
-.tran 1n 31u
 
 .meas tran ripple_seen_v pp v(vdd) from=2u to=20u
 .meas tran ripple_seen_mvpp param='ripple_seen_v*1e3'
 
 .control
-run
+tran 1n 31u
 wrdata waves.txt v(clk) v(data) v(xdut.env) v(xdut.comp)
 .endc
 .end

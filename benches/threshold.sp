@@ -37,7 +37,7 @@ while steps < 9
   end
   alterparam carrier_mv = $&middle
   reset
-  tran 0.5n 700n
+  tran 1n 700n
   meas tran env_end min v(env) from=500n to=700n
   let seen = env_end gt 0.5*v(vdd)[0]
   set seen_flag = $&seen
