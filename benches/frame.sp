@@ -5,11 +5,11 @@ ferdet frame
 
 .save v(rfdiff) v(clk) v(data) v(xdut.env) v(xdut.comp)
 
-.meas tran carrier_peak_v max v(rfdiff) from=3.4u to=3.7u
-.meas tran carrier_peak_mv param='carrier_peak_v*1e3'
-
 .control
 tran 1n 40u
+meas tran carrier_peak_v max v(rfdiff) from=3.4u to=3.7u
+let carrier_peak_mv = carrier_peak_v*1000
+print carrier_peak_mv
 wrdata waves.txt v(clk) v(data) v(xdut.env) v(xdut.comp)
 .endc
 .end

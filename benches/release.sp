@@ -29,4 +29,9 @@ xload ld comp vdd 0 sg13g2_inv_1
 .meas tran idd_on avg i(vsupply) from=2.1u to=2.45u
 .meas tran idd_off avg i(vsupply) from=0.7u to=0.95u
 .meas tran clamp_ua param='(idd_off-idd_on)*1e6'
+
+* forward bias of the signal diode's junctions to its switched well
+.meas tran source_forward_v max par('v(rf)-v(xdet.well)') from=1.5u to=2.45u
+.meas tran drain_forward_v max par('v(vs)-v(xdet.well)') from=1.5u to=2.45u
+.meas tran junction_forward_mv param='max(source_forward_v,drain_forward_v)*1e3'
 .end

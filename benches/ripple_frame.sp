@@ -5,13 +5,14 @@ ferdet ripple_frame
 
 .save v(rfdiff) v(clk) v(data) v(xdut.env) v(xdut.comp) v(rf) v(vdd)
 
-.meas tran carrier_peak_v max v(rfdiff) from=3.4u to=3.7u
-.meas tran carrier_peak_mv param='carrier_peak_v*1e3'
-.meas tran ripple_seen_v pp v(vdd) from=5u to=22u
-.meas tran ripple_seen_mvpp param='ripple_seen_v*1e3'
-
 .control
 tran 1n 40u
+meas tran carrier_peak_v max v(rfdiff) from=3.4u to=3.7u
+let carrier_peak_mv = carrier_peak_v*1000
+print carrier_peak_mv
+meas tran ripple_seen_v pp v(vdd) from=5u to=22u
+let ripple_seen_mvpp = ripple_seen_v*1000
+print ripple_seen_mvpp
 wrdata waves.txt v(clk) v(data) v(xdut.env) v(xdut.comp)
 .endc
 .end

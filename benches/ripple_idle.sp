@@ -5,11 +5,12 @@ ferdet ripple_idle
 
 .save v(clk) v(data) v(xdut.env) v(xdut.comp) v(vdd)
 
-.meas tran ripple_seen_v pp v(vdd) from=2u to=20u
-.meas tran ripple_seen_mvpp param='ripple_seen_v*1e3'
 
 .control
 tran 1n 31u
+meas tran ripple_seen_v pp v(vdd) from=2u to=20u
+let ripple_seen_mvpp = ripple_seen_v*1000
+print ripple_seen_mvpp
 wrdata waves.txt v(clk) v(data) v(xdut.env) v(xdut.comp)
 .endc
 .end

@@ -113,5 +113,13 @@ XCWQ q VSS cparasitic c=1f
 XCWQB q_bar VSS cparasitic c=1f
 * output pin
 XCWOUT OUT VSS cparasitic c=2f
+* the Schmitt triggers' inner nodes switch regeneratively; without their wire load ngspice
+* could not follow the edge in the whole circuit
+XCWSHR sharp_rise VSS cparasitic c=2f
+XCWSHF sharp_fall VSS cparasitic c=2f
+XCWTNR tail_n_rise VSS cparasitic c=1f
+XCWTPR tail_p_rise VSS cparasitic c=1f
+XCWTNF tail_n_fall VSS cparasitic c=1f
+XCWTPF tail_p_fall VSS cparasitic c=1f
 
 .ends ferdet_hold

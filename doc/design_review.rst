@@ -28,19 +28,21 @@ where the cover is still missing.
      - A detector fast enough to release in 60 ns moves the threshold far up at the fast
        corner, and a soft clamp near VR moves it too.
      - serious
-     - k = I_D·T/(C_S·n·U_T) near 2 at tt. VS is held near VR + 130 mV at a 600 mV
-       carrier by a wide PMOS clamp whose gate is a source follower of VR, so the clamp
-       is off by several n·U_T at the trip point. No release assist was needed at tt.
-     - release, threshold and the 220 mV frame at every corner. Clamp stability is not
-       a question for this clamp, which has no loop.
+     - k = I_D·T/(C_S·n·U_T) near 2 at tt. A wide PMOS clamp on VS, whose gate is a
+       source follower of VR, has no loop and sits far enough above the trip to leave it
+       alone. A release assist, a PMOS from RF that conducts only on carrier peaks above
+       about 0.4 V, switches a bounded sink onto VS while a large carrier is on and for
+       some 30 ns after it stops. It is never driven by COMP or ENV.
+     - release and threshold at every corner, and the 220 mV frame at fast. The clamp and
+       the assist have no feedback loop, so no stability run applies to them.
    * - R3
      - With the signal well on VDD the trip falls to 3·U_T. With the well on RF the drain
        junction is forward-biased by up to 0.8 V at a 600 mV carrier.
      - serious
      - The signal well is switched to the higher of RF and VS by two cross-coupled PMOS.
        Replica wells are on VDD.
-     - The peak forward bias of the signal diode's junctions is not printed yet (listed
-       in signoff/pending).
+     - release prints the peak forward bias of both junctions of the signal diode at a
+       600 mV carrier (156 mV at tt).
    * - R4
      - With n near 1.15 the slow trip is about 82 mV, and a 15 mV 3-sigma spread puts the
        mean minus 3 sigma below 70 mV.
@@ -89,10 +91,11 @@ where the cover is still missing.
      - A VS clamp that shunts the signal diode's current to VSS draws tens of uA at a
        600 mV carrier when the diode rests deep in weak inversion.
      - serious
-     - The clamp holds VS near VR + 130 mV instead of 60 mV, so the diode's peak gate
-       drive is lower. The clamp current is printed by the release bench and counted in
-       the supply current.
-     - release prints clamp_ua. current at 600 mV includes it.
+     - The signal diode rests near an inversion coefficient of 0.1 but is short (l=0.5u),
+       and the clamp holds VS about 140 mV above VR at 600 mV, which lowers the diode's peak
+       gate drive. The diode's extra current while a 600 mV carrier is on is about 3.2 uA
+       at tt and is counted in the supply current.
+     - release prints clamp_ua. current at 600 mV includes it (10.6 uA in all at tt).
    * - S2
      - The threshold formula's sawtooth term k/2 overstates the loss. Charge balance
        fixes the mean of exp(VS/(n·U_T)), so the term is k/2 − ln(k/(1−e^−k)). With k

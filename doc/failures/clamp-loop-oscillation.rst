@@ -12,5 +12,6 @@ stayed on long after VS had fallen, crushed VS, and the loop then overshot the o
 
 Fix: no loop. The signal diode now rests near weak inversion with k near 2, which the
 corrected sawtooth term allows, so the release slew is about 2.7 mV/ns. A wide PMOS on VS,
-whose gate is a source follower of VR, clamps VS near VR + 150 mV with no feedback. The release
-testbench gives 42 ns at tt with 3.2 uA of clamp current while the carrier is on.
+whose gate is a source follower of VR, clamps VS with no feedback, and a release assist driven
+by the carrier's peaks adds a bounded sink while a large carrier is on. The note on the clamp's
+leakage at the trip gives the sizes that followed.
