@@ -3,7 +3,7 @@ ferdet current
 .include receiver.inc
 .include ../tests/cases/frame_random.inc
 
-.save v(rfdiff) v(vdd) i(vsupply)
+.save v(rf) v(vdd) i(vsupply)
 .tran 1n 39u
 
 * the supply source feeds the tank's DC path too, so this is all that the macro draws
@@ -11,6 +11,7 @@ ferdet current
 .meas tran idd_ua param='-supply_a*1e6'
 .meas tran idle_a avg i(vsupply) from=2u to=2.9u
 .meas tran idd_idle_ua param='-idle_a*1e6'
-.meas tran carrier_peak_v max v(rfdiff) from=3.4u to=3.7u
-.meas tran carrier_peak_mv param='carrier_peak_v*1e3'
+.meas tran rf_max max v(rf) from=3.4u to=3.7u
+.meas tran vdd_mean avg v(vdd) from=3.4u to=3.7u
+.meas tran carrier_peak_mv param='(rf_max-vdd_mean)*1e3'
 .end

@@ -3,11 +3,12 @@ ferdet frame
 .include receiver.inc
 .include ../tests/cases/frame_random.inc
 
-.save v(rfdiff) v(clk) v(data) v(xdut.env) v(xdut.comp)
+.save v(rf) v(vdd) v(clk) v(data) v(xdut.env) v(xdut.comp)
 
 .control
 tran 1n 40u
-meas tran carrier_peak_v max v(rfdiff) from=3.4u to=3.7u
+let carrier = v(rf) - v(vdd)
+meas tran carrier_peak_v max carrier from=3.4u to=3.7u
 let carrier_peak_mv = carrier_peak_v*1000
 print carrier_peak_mv
 wrdata waves.txt v(clk) v(data) v(xdut.env) v(xdut.comp)

@@ -13,6 +13,3 @@ rtrim1 trim1 0 1k
 xdut vdd 0 rf en trim0 trim1 data clk ferdet
 xloaddata dataload data vdd 0 sg13g2_inv_1
 xloadclk clkload clk vdd 0 sg13g2_inv_1
-
-* carrier across the tank, for the measures
-bcarrier rfdiff 0 v=v(rf)-v(vdd)

@@ -113,8 +113,7 @@ XCWQ q VSS cparasitic c=1f
 XCWQB q_bar VSS cparasitic c=1f
 * output pin
 XCWOUT OUT VSS cparasitic c=2f
-* the Schmitt triggers' inner nodes switch regeneratively; without their wire load ngspice
-* could not follow the edge in the whole circuit
+* Schmitt trigger inner nodes
 XCWSHR sharp_rise VSS cparasitic c=2f
 XCWSHF sharp_fall VSS cparasitic c=2f
 XCWTNR tail_n_rise VSS cparasitic c=1f
