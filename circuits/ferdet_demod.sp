@@ -14,6 +14,7 @@ xnb MID B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xpa Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 * parallel pull-up, same width as the inverter
 xpb Y B VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xwire MID VSS cparasitic c=0.5f
 .ends ferdet_demod_nand
 
 .subckt ferdet_demod_nor Y A B VDD VSS
@@ -25,6 +26,7 @@ xnb Y B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xpa MID A VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 * stacked pull-up at twice the inverter width
 xpb Y B MID VDD sg13_lv_pmos w=0.6u l=0.13u
+xwire MID VSS cparasitic c=0.5f
 .ends ferdet_demod_nor
 
 .subckt ferdet_demod_pass A Y N P VDD VSS
@@ -159,6 +161,37 @@ xdata DATA ENB SA VDD VSS ferdet_demod_nor
 xclk CLK ENB ENVB VDD VSS ferdet_demod_nor
 * estimated wire load to the next block
 xwd DATA VSS cparasitic c=2f
+* wire loads on the internal nets
+xwenb ENB VSS cparasitic c=1f
+xwenvb ENVB VSS cparasitic c=1f
+xwenvp ENVP VSS cparasitic c=1f
+xwd1 D1 VSS cparasitic c=1f
+xwd1b D1B VSS cparasitic c=1f
+xwd2 D2 VSS cparasitic c=1f
+xwd2b D2B VSS cparasitic c=1f
+xwriseb RISEB VSS cparasitic c=1f
+xwfallb FALLB VSS cparasitic c=1f
+xwrst1 RST1 VSS cparasitic c=1f
+xwrst2 RST2 VSS cparasitic c=1f
+xws1b S1B VSS cparasitic c=1f
+xws2b S2B VSS cparasitic c=1f
+xwsrc SRC VSS cparasitic c=1f
+* the latch nodes and the strobe carry more than their wire: with 1 fF the latch regenerated
+* faster than ngspice could follow in the whole circuit and the run stopped at each decision
+xwfireb FIREB VSS cparasitic c=20f
+xwtail TAIL VSS cparasitic c=5f
+xwx1 X1 VSS cparasitic c=5f
+xwx2 X2 VSS cparasitic c=5f
+xwvote0 VOTE0 VSS cparasitic c=5f
+xwvote1 VOTE1 VSS cparasitic c=5f
+xwq Q VSS cparasitic c=1f
+xwqb QB VSS cparasitic c=1f
+xwma MA VSS cparasitic c=1f
+xwmb MB VSS cparasitic c=1f
+xwmf MF VSS cparasitic c=1f
+xwsa SA VSS cparasitic c=1f
+xwsb SB VSS cparasitic c=1f
+xwsf SF VSS cparasitic c=1f
 * estimated wire load to the next block
 xwc CLK VSS cparasitic c=2f
 

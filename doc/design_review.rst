@@ -47,9 +47,9 @@ where the cover is still missing.
      - With n near 1.15 the slow trip is about 82 mV, and a 15 mV 3-sigma spread puts the
        mean minus 3 sigma below 70 mV.
      - serious
-     - n measured from the gm/ID sweep is 1.34 for the PMOS diode (``make tables``), so
-       n·U_T·ln 5 is 56 mV at 27 C. Comparator inputs are 10 um² each, diode half units
-       4 um².
+     - n measured by ``make tables`` on the diode's own half unit (w=8u l=0.5u) is 1.25 at
+       27 C, so n·U_T·ln 5 is 52 mV, and the release testbench measures 53.5 mV between VR
+       and VS at rest (tt). Comparator inputs are 10 um² each, diode half units 4 um².
      - threshold_mismatch, 30 seeds at each corner.
    * - R5
      - An 80 % '1' at 600 mV leaves about 100 ns of comparator low time against a slow

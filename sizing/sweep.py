@@ -72,8 +72,8 @@ wrdata table.txt i(vd) {inst}[gm] {inst}[gds] {inst}[cgg]
     return rows
 
 
-def diode_slope(corner, temp, folder, width_um=2.0, length_um=2.0):
-    """n of a diode-connected PMOS half unit from d ln(I)/d V_SG in weak inversion."""
+def diode_slope(corner, temp, folder, width_um=8.0, length_um=0.5):
+    """n of the detector's PMOS diode half unit from d ln(I)/d V_SG in weak inversion."""
     deck = f"""diode
 .lib cornerMOSlv.lib mos_{corner}
 .temp {temp}
