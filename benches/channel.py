@@ -43,8 +43,7 @@ vsquare square 0 pulse(-0.5 0.5 {{ripple_start-0.5n}} 1n 1n 24n 50n)
 bripple sup1 sup0 v={{ripple_mvpp*1e-3}}*v(square)*(time>{{ripple_start}})*(time<{{ripple_start+20u}})
 rsupply sup1 sup2 10
 lsupply sup2 vdd 1n
-* loss of the 1 nH feed above a few hundred MHz, and its pad capacitance; the undamped feed
-* rang at GHz with the macro's grid capacitance and halted ngspice, and the 3 ohm changes
+* loss of the 1 nH feed above a few hundred MHz, and its pad capacitance; the 3 ohm changes
 * nothing at the 20 MHz ripple, where the 1 nH is 0.13 ohm
 rsupplyloss sup2 vdd 3
 cpad sup2 0 300f

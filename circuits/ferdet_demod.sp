@@ -176,8 +176,7 @@ xwrst2 RST2 VSS cparasitic c=1f
 xws1b S1B VSS cparasitic c=1f
 xws2b S2B VSS cparasitic c=1f
 xwsrc SRC VSS cparasitic c=1f
-* the latch nodes and the strobe carry more than their wire: with 1 fF the latch regenerated
-* faster than ngspice could follow in the whole circuit and the run stopped at each decision
+* latch nodes and strobe, loaded more heavily to slow the regeneration for ngspice
 xwfireb FIREB VSS cparasitic c=20f
 xwtail TAIL VSS cparasitic c=5f
 xwx1 X1 VSS cparasitic c=5f

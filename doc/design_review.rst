@@ -34,7 +34,9 @@ where the cover is still missing.
        about 0.4 V, switches a bounded sink onto VS while a large carrier is on and for
        some 30 ns after it stops. It is never driven by COMP or ENV.
      - release and threshold at every corner, and the 220 mV frame at fast. The clamp and
-       the assist have no feedback loop, so no stability run applies to them.
+       the assist have no feedback loop, so no stability run applies to them. In the last
+       sign-off run the release was 42 ns at tt, 10.6 ns at fast and 96 ns at slow, where
+       the assist barely conducts (listed in signoff/pending).
    * - R3
      - With the signal well on VDD the trip falls to 3·U_T. With the well on RF the drain
        junction is forward-biased by up to 0.8 V at a 600 mV carrier.
@@ -63,7 +65,8 @@ where the cover is still missing.
      - serious
      - One pulse-width frame holds all 16 ordered pairs of extreme pulses. The threshold
        is found by bisection over settled carrier steps. CI prints the wall time.
-     - CI log on 8 cores. The 2-core run has not been made.
+     - The sign-off part of a clean-clone run of .ci/run took 2069 s on 8 cores. The
+       2-core run has not been made.
    * - R7
      - DATA setup and hold of 200 ns cannot be promised.
      - minor
@@ -95,7 +98,8 @@ where the cover is still missing.
        and the clamp holds VS about 140 mV above VR at 600 mV, which lowers the diode's peak
        gate drive. The diode's extra current while a 600 mV carrier is on is about 3.2 uA
        at tt and is counted in the supply current.
-     - release prints clamp_ua. current at 600 mV includes it (10.6 uA in all at tt).
+     - release prints clamp_ua (3.2 uA at tt, 7.5 uA at fast). The current row at 600 mV
+       includes it, but its run has not completed yet (listed in signoff/pending).
    * - S2
      - The threshold formula's sawtooth term k/2 overstates the loss. Charge balance
        fixes the mean of exp(VS/(n·U_T)), so the term is k/2 − ln(k/(1−e^−k)). With k
@@ -103,4 +107,5 @@ where the cover is still missing.
      - serious
      - The detector uses the corrected term and runs at k near 2, with the release slew
        that this allows.
-     - threshold at every corner, and pulse_width at slow.
+     - threshold at every corner (126, 121 and 159 mV at tt, slow and fast), and
+       pulse_width at slow, which has not completed yet (listed in signoff/pending).

@@ -8,15 +8,16 @@ rail that it shares with the recorder's digital logic.
 
 Its detector is a replica envelope detector. A second PMOS-diode detector sits on the supply at
 the same bias current with a diode five times wider, so rail ripple is common mode and a fixed
-offset of n·U_T·ln 5 lies between the comparator inputs. The carrier trips the comparator near
-three times n·U_T in peak amplitude.
+offset of n·U_T·ln 5 lies between the comparator inputs. With n = 1.25 for the diode's half
+unit (``make tables``) that is 52 mV at 27 C. The carrier trips the comparator near four times
+n·U_T in peak amplitude.
 
 ```
  VDD ──┬──────────────────────────────────────────────┐
  coil  │ tank and harvester (off chip)                 │
  RF ───┴──[signal PMOS diode, 2 half units]── VS ─┐    │
  VDD ─────[replica PMOS diode, 10 half units]─ VR ─┴─ comparator ── COMP ── hold timer ── ENV ── demodulator ── DATA, CLK
-           (equal sinks, VS clamp from a follower of VR)  (two-stage)          (two R·C timers,     (C1:C2 = 55:45,
+           (equal sinks, clamp, release assist)          (two-stage)          (two R·C timers,     (C1:C2 = 55:45,
                                                                                Schmitt triggers)     latch, register)
  EN, TRIM[1:0] ── PTAT bias with start-up ── NB, PB to every block
 ```
@@ -38,7 +39,48 @@ preamble.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet), in the sign-off run of
+`.ci/run` (`signoff run signoff/ferdet.toml`, 2069 s on 8 cores). Corners are tt (1.2 V, 27 C),
+slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). "Stops" means
+that ngspice ended the run with "Timestep too small" before the figure was measured. Those stops
+fall on decisions of the demodulator's latch and are the open fault of this release (see the
+note "Whole-circuit runs stop at the supply node" under doc/failures).
+
+| Row of the specification | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| frame decoded, 220 mV (bits) | 32 | stops | 32 | stops | pending |
+| frame decoded, 600 mV (bits) | 32 | stops | stops | stops | pending |
+| no output edge, 100 mVpp ripple (edges) | 0 | 0 | 0 | 0 | met |
+| no output edge, 200 mVpp ripple, stretch (edges) | 0 | 0 | 0 | stops | stretch |
+| frame under 100 mVpp ripple, 220 mV (bits) | 32 | stops | 32 | stops | pending |
+| carrier-peak threshold (mV) | 70 to 170 | 126.1 | 121.2 | 158.9 | met |
+| threshold, mean ± 3 sigma of 30 seeds (mV) | 70 to 170 | 112.9 to 139.8 | 108.4 to 135.0 | 107.6 to 209.3 | missed |
+| pulse-width frame, 220 and 600 mV (bits) | 32 | stops | stops | stops | pending |
+| hold timer, 40 ns glitches passed (edges) | 0 | 0 | 0 | stops | pending |
+| hold timer, 120 ns pulses lost | 0 | 0 | 0 | stops | pending |
+| release from a 600 mV carrier (ns) | at most 60 | 42.3 | 96.0 | 10.6 | missed |
+| supply current, 220 and 600 mV (uA) | at most 25 | stops | | | pending |
+| bias settling after power-up and EN (us) | at most 10 | 0.93 | 1.91 | 0.57 | met |
+| model against transistor threshold | 10 mV | | | | not built |
+
+Further figures of the same run, for the datasheet:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| VR − VS at rest (mV) | 53.5 | 46.8 | 66.4 |
+| VS − VR with a 600 mV carrier (mV) | 138 | 192 | 47 |
+| extra supply current while a 600 mV carrier is on (uA) | 3.2 | 2.5 | 7.5 |
+| peak forward bias of the signal diode's junctions at 600 mV (mV) | 156 | 152 | 138 |
+| hold timer rejection edge, either polarity (ns) | 75 | 105 | stops |
+| hold timer edge delays, rise and fall (ns) | 75.0, 75.0 | 106.4, 106.5 | stops |
+| hold timer current (uA) | 1.83 | 1.16 | stops |
+| bias block current (uA) | 0.40 | 0.25 | 0.74 |
+| frame at 220 mV: shortest ENV high, ENV low, DATA hold, DATA setup (ns) | stops | 206, 242, 207, 242 | stops |
+
+The carrier peak that the channel delivers for a 220 mV setting measures 214.6 mV at RF at slow,
+because the macro detunes the tank slightly. The demodulator's own testbench (`signoff sim
+signoff/ferdet.toml demod`, bench bias from ferdet_bias) decodes all 19 bits of its sequence of
+extreme pulse widths at slow.
 
 ## Using it
 
