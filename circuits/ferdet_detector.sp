@@ -45,7 +45,8 @@ xfollow VDD VR VF VSS sg13_lv_nmos w=1u l=2u
 xfollows VF NB VSS VSS sg13_lv_nmos w=1u l=2u
 
 * vs clamp
-* wide and short so that it takes microamps a little above its onset near VR + 60 mV
+* wide and short so that it takes microamps a little above its onset, which lies far enough
+* above VR to leave the trip alone
 xclamp VSS VF VS VDD sg13_lv_pmos w=10u l=0.5u
 
 * release assist, fed forward from the carrier itself
@@ -57,6 +58,7 @@ xbig Q VDD RF WELL sg13_lv_pmos w=6u l=0.5u
 xbigload Q Q VSS VSS sg13_lv_nmos w=2u l=1u
 * holds Q for about one bit edge after the carrier stops
 xbighold Q VSS cap_cmim w=20u l=20u
+* switch, short so that it opens quickly once Q falls
 xassist VS Q ASSIST VSS sg13_lv_nmos w=2u l=0.5u
 * 1.6 uA bound from NB, PTAT like the sinks it adds to
 xassists ASSIST NB VSS VSS sg13_lv_nmos w=16u l=2u
