@@ -65,7 +65,7 @@ where the cover is still missing.
      - serious
      - One pulse-width frame holds all 16 ordered pairs of extreme pulses. The threshold
        is found by bisection over settled carrier steps. CI prints the wall time.
-     - The sign-off part of a clean-clone run of .ci/run took 2069 s on 8 cores. The
+     - The sign-off part of a clean-clone run of .ci/run took 2155 s on 8 cores. The
        2-core run has not been made.
    * - R7
      - DATA setup and hold of 200 ns cannot be promised.

@@ -40,7 +40,7 @@ preamble.
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn yet), in the sign-off run of
-`.ci/run` (`signoff run signoff/ferdet.toml`, 2069 s on 8 cores). Corners are tt (1.2 V, 27 C),
+`.ci/run` (`signoff run signoff/ferdet.toml`, 2155 s on 8 cores, SIGNOFF OPEN). Corners are tt (1.2 V, 27 C),
 slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). "Stops" means
 that ngspice ended the run with "Timestep too small" before the figure was measured. Those stops
 fall on decisions of the demodulator's latch and are the open fault of this release (see the
