@@ -69,9 +69,6 @@ xdemod vdd 0 vdd out nb pb demod_data demod_clk ferdet_demod
 xloaddata data_load demod_data vdd 0 sg13g2_inv_1
 xloadclk clk_load demod_clk vdd 0 sg13g2_inv_1
 
-* A shunt of 1 Tohm on every node keeps the stacked nodes of the latch and the
-* schmitt triggers from stalling the kit models with a timestep too small.
-.options rshunt=1e12
 .tran 1n 15850n
 
 * glitches, high on a low input and low on a high input

@@ -176,13 +176,13 @@ xwrst2 RST2 VSS cparasitic c=1f
 xws1b S1B VSS cparasitic c=1f
 xws2b S2B VSS cparasitic c=1f
 xwsrc SRC VSS cparasitic c=1f
-* latch nodes and strobe, loaded more heavily to slow the regeneration for ngspice
-xwfireb FIREB VSS cparasitic c=20f
-xwtail TAIL VSS cparasitic c=5f
-xwx1 X1 VSS cparasitic c=5f
-xwx2 X2 VSS cparasitic c=5f
-xwvote0 VOTE0 VSS cparasitic c=5f
-xwvote1 VOTE1 VSS cparasitic c=5f
+* latch nodes and strobe
+xwfireb FIREB VSS cparasitic c=2f
+xwtail TAIL VSS cparasitic c=1f
+xwx1 X1 VSS cparasitic c=1f
+xwx2 X2 VSS cparasitic c=1f
+xwvote0 VOTE0 VSS cparasitic c=1f
+xwvote1 VOTE1 VSS cparasitic c=1f
 xwq Q VSS cparasitic c=1f
 xwqb QB VSS cparasitic c=1f
 xwma MA VSS cparasitic c=1f

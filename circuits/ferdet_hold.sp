@@ -1,8 +1,9 @@
 .subckt ferdet_hold VDD VSS IN NB PB OUT
 
 * Each edge of IN has its own timer, and both timers ramp up from VSS through equal
-* R and C to the same inverter threshold. The two edge delays then match whatever
-* that threshold is, and the hold time stays an R*C product ratioed to VDD.
+* R and C to the same inverter threshold. The two edge delays then match, to the one
+* gate that the falling edge adds in the latch, whatever that threshold is, and the
+* hold time stays an R*C product ratioed to VDD.
 * NB and PB are left open because nothing here draws a bias current.
 
 * input inverter
@@ -14,8 +15,8 @@ XMPIN in_bar IN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 * rise timer, runs while IN is high
 * switch resistance far below the timing resistor
 XMPRS charge_rise in_bar VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-* 424 squares for about 72 ns with C_HOLD and the speed-up gates
-XRRS charge_rise ramp_rise VSS rhigh w=0.5u l=195u
+* 359 squares for about 73 ns at tt with C_HOLD, the speed-up inverter and the schmitt trigger
+XRRS charge_rise ramp_rise VSS rhigh w=0.5u l=165u
 * 9 um square sets C_HOLD near 120 fF against the gate load
 XCRS ramp_rise VSS cap_cmim w=9u l=9u
 * resets C_HOLD within a few ns so a short opposite pulse restarts the timer
@@ -25,7 +26,7 @@ XMNRS ramp_rise in_bar VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * same switch as the rise timer
 XMPFS charge_fall IN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 * same resistor as the rise timer
-XRFS charge_fall ramp_fall VSS rhigh w=0.5u l=195u
+XRFS charge_fall ramp_fall VSS rhigh w=0.5u l=165u
 * same capacitor as the rise timer
 XCFS ramp_fall VSS cap_cmim w=9u l=9u
 * same reset as the rise timer
@@ -43,50 +44,54 @@ XMPFU sharp_fall ramp_fall VDD VDD sg13_lv_pmos w=1.2u l=2u ng=1
 
 
 * rise schmitt trigger
-* minimum length, the input edge is already sharp
-XMNRT1 tail_n_rise sharp_rise VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* Every device of the schmitt triggers and the latch is 1 um long, so that a flip
+* lasts a few ns (4.4 ns on set at fast, against 0.39 ns at minimum length). The
+* faster flip fitted inside one 1 ns time step, and ngspice's Newton iteration
+* diverged across it (doc/failures/schmitt-flip-divergence.rst).
+* narrow, the input edge is already sharp
+XMNRT1 tail_n_rise sharp_rise VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1
 * same as the lower nmos
-XMNRT2 set sharp_rise tail_n_rise VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMNRT2 set sharp_rise tail_n_rise VSS sg13_lv_nmos w=0.3u l=1u ng=1
 * feedback device, half the stack strength for moderate hysteresis
-XMNRT3 VDD set tail_n_rise VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMNRT3 VDD set tail_n_rise VSS sg13_lv_nmos w=0.3u l=1u ng=1
 * twice the nmos width for a balanced edge
-XMPRT1 tail_p_rise sharp_rise VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMPRT1 tail_p_rise sharp_rise VDD VDD sg13_lv_pmos w=0.6u l=1u ng=1
 * same as the upper pmos
-XMPRT2 set sharp_rise tail_p_rise VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMPRT2 set sharp_rise tail_p_rise VDD sg13_lv_pmos w=0.6u l=1u ng=1
 * feedback device, half the stack strength for moderate hysteresis
-XMPRT3 VSS set tail_p_rise VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMPRT3 VSS set tail_p_rise VDD sg13_lv_pmos w=0.6u l=1u ng=1
 
 * fall schmitt trigger
 * matched to the rise schmitt trigger
-XMNFT1 tail_n_fall sharp_fall VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMNFT1 tail_n_fall sharp_fall VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1
 * matched to the rise schmitt trigger
-XMNFT2 reset sharp_fall tail_n_fall VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMNFT2 reset sharp_fall tail_n_fall VSS sg13_lv_nmos w=0.3u l=1u ng=1
 * matched to the rise schmitt trigger
-XMNFT3 VDD reset tail_n_fall VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMNFT3 VDD reset tail_n_fall VSS sg13_lv_nmos w=0.3u l=1u ng=1
 * matched to the rise schmitt trigger
-XMPFT1 tail_p_fall sharp_fall VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMPFT1 tail_p_fall sharp_fall VDD VDD sg13_lv_pmos w=0.6u l=1u ng=1
 * matched to the rise schmitt trigger
-XMPFT2 reset sharp_fall tail_p_fall VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMPFT2 reset sharp_fall tail_p_fall VDD sg13_lv_pmos w=0.6u l=1u ng=1
 * matched to the rise schmitt trigger
-XMPFT3 VSS reset tail_p_fall VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMPFT3 VSS reset tail_p_fall VDD sg13_lv_pmos w=0.6u l=1u ng=1
 
 * set-reset latch of two nor gates
-* minimum nmos, the latch only drives its twin and the output inverter
-XMNQ1 q reset VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* narrow nmos, the latch only drives its twin and the output inverter
+XMNQ1 q reset VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1
 * same as the other pull-down
-XMNQ2 q q_bar VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMNQ2 q q_bar VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1
 * series pull-up, four times the nmos width
-XMPQ1 stack_q reset VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+XMPQ1 stack_q reset VDD VDD sg13_lv_pmos w=1.2u l=1u ng=1
 * same as the other series pmos
-XMPQ2 q q_bar stack_q VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+XMPQ2 q q_bar stack_q VDD sg13_lv_pmos w=1.2u l=1u ng=1
 * matched to the q gate
-XMNQB1 q_bar set VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMNQB1 q_bar set VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1
 * matched to the q gate
-XMNQB2 q_bar q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMNQB2 q_bar q VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1
 * matched to the q gate
-XMPQB1 stack_q_bar set VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+XMPQB1 stack_q_bar set VDD VDD sg13_lv_pmos w=1.2u l=1u ng=1
 * matched to the q gate
-XMPQB2 q_bar q stack_q_bar VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+XMPQB2 q_bar q stack_q_bar VDD sg13_lv_pmos w=1.2u l=1u ng=1
 
 * output inverter
 * drives the demodulator edge logic with edges of well under 1 ns
