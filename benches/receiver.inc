@@ -6,8 +6,7 @@
 * static pins through a source impedance, trim code 01
 venable enable 0 pwl(0 0 0.2u 0 0.201u {vdd})
 renable enable en 1k
-vtrim0 trimhigh 0 {vdd}
-rtrim0 trimhigh trim0 1k
+rtrim0 vdd trim0 1k
 rtrim1 trim1 0 1k
 
 xdut vdd 0 rf en trim0 trim1 data clk ferdet
