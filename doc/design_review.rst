@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it. A second
-reading of the plan and the specification added cases S1 and S2. Each case below held for
-the plan as written. The last column names the testbench or run that covers it, and says
-where the cover is still missing.
+reading of the plan and the specification added cases S1 and S2. Each of these held for the
+plan as written. A review of the first cut's runs found cases C1 to C8, of which only C8 is
+mended and listed here so far. The last column names the testbench or run that covers each
+case, and says where the cover is still missing.
 
 .. list-table::
    :header-rows: 1
@@ -22,8 +23,9 @@ where the cover is still missing.
      - The hold time is R·C·ln(VDD/(VDD−V_M)) of an rhigh resistor and a cap_cmim, which
        does not depend on VDD. Each edge of the input has its own timer, so both edges are
        delayed alike whatever the inverter threshold V_M is.
-     - hold bench at every corner prints the rejection edge of each polarity. The
-       ff, 70 C, 1.08 V crossing was run once by hand with the hold bench.
+     - hold bench at every corner prints the rejection edge of each polarity (75, 100
+       and 50 ns at tt, slow and fast). The ff, 70 C, 1.08 V crossing, run once by hand
+       with the hold bench, gives 50 ns.
    * - R2
      - A detector fast enough to release in 60 ns moves the threshold far up at the fast
        corner, and a soft clamp near VR moves it too.
@@ -65,8 +67,8 @@ where the cover is still missing.
      - serious
      - One pulse-width frame holds all 16 ordered pairs of extreme pulses. The threshold
        is found by bisection over settled carrier steps. CI prints the wall time.
-     - The sign-off part of a clean-clone run of .ci/run took 2155 s on 8 cores. The
-       2-core run has not been made.
+     - The sign-off part of a clean-clone run of .ci/run took 1091 s wall and 7684 s of
+       CPU on 8 cores. The 2-core run has not been made.
    * - R7
      - DATA setup and hold of 200 ns cannot be promised.
      - minor
@@ -99,7 +101,7 @@ where the cover is still missing.
        gate drive. The diode's extra current while a 600 mV carrier is on is about 3.2 uA
        at tt and is counted in the supply current.
      - release prints clamp_ua (3.2 uA at tt, 7.5 uA at fast). The current row at 600 mV
-       includes it, but its run has not completed yet (listed in signoff/pending).
+       includes it and gives 13.3 uA at tt, against 7.6 uA at 220 mV.
    * - S2
      - The threshold formula's sawtooth term k/2 overstates the loss. Charge balance
        fixes the mean of exp(VS/(n·U_T)), so the term is k/2 − ln(k/(1−e^−k)). With k
@@ -107,5 +109,18 @@ where the cover is still missing.
      - serious
      - The detector uses the corrected term and runs at k near 2, with the release slew
        that this allows.
-     - threshold at every corner (126, 121 and 159 mV at tt, slow and fast), and
-       pulse_width at slow, which has not completed yet (listed in signoff/pending).
+     - threshold at every corner (126, 120 and 159 mV at tt, slow and fast), and
+       pulse_width at slow, which decodes 32 of 32 bits at 220 and 600 mV with a shortest
+       ENV low time of 121 ns.
+   * - C8
+     - Whole-circuit runs stopped with "Timestep too small" in flips of the hold timer's
+       Schmitt triggers. The Newton iteration of a 1 ns step diverged to NaN, and every
+       shorter step restarted from that solution.
+     - serious
+     - Every device of the Schmitt triggers and the set-reset latch of the hold timer is
+       1 um long, so a flip lasts a few ns, and the timing resistors were shortened to
+       keep the hold time near 73 ns at tt. The demodulator's latch nodes carry wire
+       estimates again. The bench supply ramps up from 0 V, because the operating point
+       with EN low had needed gmin stepping and then failed at fast.
+     - Every whole-circuit run of the sign-off run of .ci/run completes at tt, slow and
+       fast. The whole circuit has not been run at the crossings.

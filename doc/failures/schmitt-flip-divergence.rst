@@ -16,9 +16,9 @@ the solution was NaN. Each of the 13 shorter steps that followed, down to 1.25e-
 started its Newton iteration from that NaN solution, so none converged. The node named in
 the message is only the first free node of the netlist (sup2, or pri1 with an ideal supply).
 
-Cause. The kit's PSP models, compiled by OpenVAF, give ngspice no limiting of the Newton
-step, so a step across a regenerative flip that ends well inside the time step can run
-away. With minimum-length devices the set edge took 0.39 ns (10 to 90 %, hold testbench at
+Cause. Nothing limited the Newton step of the kit's PSP models in these runs (their
+iterates reached hundreds of volts), so a step across a regenerative flip that ends well
+inside the time step can run away. With minimum-length devices the set edge took 0.39 ns (10 to 90 %, hold testbench at
 fast), while the slow ramp before it let the time step grow to 1 ns.
 
 Fix. Every device of both Schmitt triggers and of the set-reset latch in the hold timer is

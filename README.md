@@ -40,28 +40,32 @@ preamble.
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn yet), in the sign-off run of
-`.ci/run` (`signoff run signoff/ferdet.toml`, 2155 s on 8 cores, SIGNOFF OPEN). Corners are tt (1.2 V, 27 C),
-slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). "Stops" means
-that ngspice ended the run with "Timestep too small" before the figure was measured. Those stops
-fall on decisions of the demodulator's latch and are the open fault of this release (see the
-note "Whole-circuit runs stop at the supply node" under doc/failures).
+`.ci/run` on a clean clone (`signoff run signoff/ferdet.toml`, 1091 s wall and 7684 s of CPU
+on 8 cores, SIGNOFF OPEN). Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs)
+and fast (ff, 1.32 V, 70 C, passives bcs). Every run of every testbench completes at every
+corner. The rows that miss are listed with their causes in `signoff/pending`.
 
 | Row of the specification | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| frame decoded, 220 mV (bits) | 32 | stops | 32 | stops | pending |
-| frame decoded, 600 mV (bits) | 32 | stops | stops | stops | pending |
+| frame decoded, 220 mV (bits) | 32 | 32 | 32 | 32 | met |
+| frame decoded, 600 mV (bits) | 32 | 32 | 32 | 0 | missed at fast |
 | no output edge, 100 mVpp ripple (edges) | 0 | 0 | 0 | 0 | met |
-| no output edge, 200 mVpp ripple, stretch (edges) | 0 | 0 | 0 | stops | stretch |
-| frame under 100 mVpp ripple, 220 mV (bits) | 32 | stops | 32 | stops | pending |
-| carrier-peak threshold (mV) | 70 to 170 | 126.1 | 121.2 | 158.9 | met |
-| threshold, mean ± 3 sigma of 30 seeds (mV) | 70 to 170 | 112.9 to 139.8 | 108.4 to 135.0 | 107.6 to 209.3 | missed |
-| pulse-width frame, 220 and 600 mV (bits) | 32 | stops | stops | stops | pending |
-| hold timer, 40 ns glitches passed (edges) | 0 | 0 | 0 | stops | pending |
-| hold timer, 120 ns pulses lost | 0 | 0 | 0 | stops | pending |
-| release from a 600 mV carrier (ns) | at most 60 | 42.3 | 96.0 | 10.6 | missed |
-| supply current, 220 and 600 mV (uA) | at most 25 | stops | | | pending |
+| no output edge, 200 mVpp ripple, stretch (edges) | 0 | 0 | 0 | 0 | met |
+| frame under 100 mVpp ripple, 220 mV (bits) | 32 | 32 | 32 | 32 | met |
+| carrier-peak threshold (mV) | 70 to 170 | 126.1 | 119.6 | 158.9 | met |
+| threshold, mean ± 3 sigma of 30 seeds (mV) | 70 to 170 | 112.8 to 139.4 | 108.1 to 134.2 | 107.6 to 209.4 | missed at fast |
+| pulse-width frame, 220 mV (bits) | 32 | 32 | 32 | 32 | met |
+| pulse-width frame, 600 mV (bits) | 32 | 32 | 32 | 0 | missed at fast |
+| hold timer, 40 ns glitches passed (edges) | 0 | 0 | 0 | 0 | met |
+| hold timer, 120 ns pulses lost | 0 | 0 | 0 | 0 | met |
+| release from a 600 mV carrier (ns) | at most 60 | 42.3 | 96.0 | 10.6 | missed at slow |
+| supply current, 220 and 600 mV (uA) | at most 25 | 7.55, 13.29 | | | met |
 | bias settling after power-up and EN (us) | at most 10 | 0.93 | 1.91 | 0.57 | met |
 | model against transistor threshold | 10 mV | | | | not built |
+
+At fast with a 600 mV carrier COMP toggles at the carrier through every burst and ENV never
+rises, so no bit is received there. The fast release figure is the phase of that toggling,
+not a release.
 
 Further figures of the same run, for the datasheet:
 
@@ -71,16 +75,20 @@ Further figures of the same run, for the datasheet:
 | VS − VR with a 600 mV carrier (mV) | 138 | 192 | 47 |
 | extra supply current while a 600 mV carrier is on (uA) | 3.2 | 2.5 | 7.5 |
 | peak forward bias of the signal diode's junctions at 600 mV (mV) | 156 | 152 | 138 |
-| hold timer rejection edge, either polarity (ns) | 75 | 105 | stops |
-| hold timer edge delays, rise and fall (ns) | 75.0, 75.0 | 106.4, 106.5 | stops |
-| hold timer current (uA) | 1.83 | 1.16 | stops |
+| hold timer rejection edge, either polarity, in 5 ns steps (ns) | 75 | 100 | 50 |
+| hold timer edge delays, rise and fall (ns) | 72.7, 73.8 | 101.5, 102.8 | 49.9, 51.0 |
+| hold timer current (uA) | 2.10 | 1.38 | 3.04 |
 | bias block current (uA) | 0.40 | 0.25 | 0.74 |
-| frame at 220 mV: shortest ENV high, ENV low, DATA hold, DATA setup (ns) | stops | 206, 242, 207, 242 | stops |
+| frame at 220 mV: shortest ENV high, ENV low, DATA hold, DATA setup (ns) | 164, 330, 165, 330 | 208, 241, 208, 241 | 148, 347, 148, 349 |
 
-The carrier peak that the channel delivers for a 220 mV setting measures 214.6 mV at RF at slow,
-because the macro detunes the tank slightly. The demodulator's own testbench (`signoff sim
-signoff/ferdet.toml demod`, bench bias from ferdet_bias) decodes all 19 bits of its sequence of
-extreme pulse widths at slow.
+The supply current with EN high and no carrier is 4.43 uA at tt (current testbench). The
+carrier peak that the channel delivers for a 220 mV setting measures 214.2 mV at RF at tt,
+because the macro detunes the tank slightly. The demodulator's own testbench, which no row
+uses and sign-off therefore does not run, decodes all 19 bits of its sequence of extreme
+pulse widths at tt, slow and fast (`signoff sim signoff/ferdet.toml demod --corner CORNER`,
+run by hand on this release). The hold testbench at the ff, 70 C, 1.08 V crossing, run by hand
+(`signoff sim signoff/ferdet.toml hold --corner fast --at vdd=1.08`), rejects every 40 ns
+glitch and passes every 120 ns pulse, with a rejection edge of 50 ns.
 
 ## Using it
 
@@ -90,7 +98,8 @@ The project needs these tools, which the chip machine image carries:
   figure against the specification. Only a run whose last line is `SIGNOFF PASS` is signed
   off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 - ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT` (OSDI models, loaded by `signoff`).
-- Python 3 with NumPy and pytest (`.ci/run` installs them with pip).
+- Python 3 with NumPy and pytest, which `make test` and `make frame` install with pip when they
+  are missing.
 
 On a fresh machine, from the project's root:
 
