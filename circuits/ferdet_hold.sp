@@ -45,7 +45,7 @@ XMPFU sharp_fall ramp_fall VDD VDD sg13_lv_pmos w=1.2u l=2u ng=1
 
 * rise schmitt trigger
 * Every device of the schmitt triggers and the latch is 1 um long, so that a flip
-* lasts a few ns (4.4 ns on set at fast, against 0.39 ns at minimum length). The
+* lasts a few ns (4.3 ns on set at fast, against 0.39 ns at minimum length). The
 * faster flip fitted inside one 1 ns time step, and ngspice's Newton iteration
 * diverged across it (doc/failures/schmitt-flip-divergence.rst).
 * narrow, the input edge is already sharp

@@ -22,7 +22,7 @@ inside the time step can run away. With minimum-length devices the set edge took
 fast), while the slow ramp before it let the time step grow to 1 ns.
 
 Fix. Every device of both Schmitt triggers and of the set-reset latch in the hold timer is
-1 um long, so the set edge takes 4.4 ns at fast and the time-step control follows the flip.
+1 um long, so the set edge takes 4.3 ns at fast and the time-step control follows the flip.
 Both tt frames then ran their 40 us and decoded 32 of 32 bits, and the hold testbench
 completed at fast. The longer devices also moved the Schmitt triggers' switching points and
 added about 10 ns to the hold time (edge delays of 84.5 and 85.7 ns at tt, 118.0 and
