@@ -19,3 +19,5 @@ operating point with every node at 0 V and the transient powers the macro up, as
 does. TRIM0 is strapped to the macro's VDD through 1 kohm instead of to its own source. The
 operating point of the fast frame then needs no stepping at all. Nodes that only leakage
 sets while EN is low are still in the circuit.
+
+These runs are of the schematic, made from the fast frame's deck as sign-off wrote it.

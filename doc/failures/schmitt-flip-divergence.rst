@@ -18,8 +18,9 @@ the message is only the first free node of the netlist (sup2, or pri1 with an id
 
 Cause. Nothing limited the Newton step of the kit's PSP models in these runs (their
 iterates reached hundreds of volts), so a step across a regenerative flip that ends well
-inside the time step can run away. With minimum-length devices the set edge took 0.39 ns (10 to 90 %, hold testbench at
-fast), while the slow ramp before it let the time step grow to 1 ns.
+inside the time step can run away. With minimum-length devices the set edge took 0.39 ns
+(10 to 90 %, hold testbench at fast), while the slow ramp before it let the time step grow
+to 1 ns.
 
 Fix. Every device of both Schmitt triggers and of the set-reset latch in the hold timer is
 1 um long, so the set edge takes 4.3 ns at fast and the time-step control follows the flip.
@@ -32,6 +33,9 @@ testbench then gave 72.7 and 73.8 ns at tt, 101.5 and 102.8 ns at slow and 49.9 
 the falling edge passes in the longer latch. The demodulator's latch nodes went
 back to wire estimates of 1 fF, and 2 fF on its strobe, in place of the 5 and 20 fF that had
 been added against the stop.
+
+Every figure in this note comes from the schematic, in single testbench runs with
+``signoff sim`` at one corner each.
 
 Tried and dropped. Devices 1 um long in the demodulator's StrongARM latch, its NOR latch and
 its register keepers. At fast the latch took about 2 ns to regenerate, and the NOR latch had
