@@ -38,3 +38,32 @@ lock:
 
 clean:
 	rm -rf build
+
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: layout layout-setup
+
+# gdstk in the python that also carries the klayout module
+layout-setup:
+	@$(LAYOUT_PYTHON) -c "import gdstk" 2>/dev/null || \
+		$(LAYOUT_PYTHON) -m pip install -q --disable-pip-version-check gdstk
+
+layout: layout-setup
+	$(LAYOUT_PYTHON) layout/ferdet_core.py
+
+CROSSINGS := ss_cold_high ff_hot_low ss_passives_fast ff_passives_slow
+
+.PHONY: crossings
+
+# crossing corners, by hand outside CI
+# a missed row does not stop the later runs, but it fails the target at the end
+crossings:
+	@for bench in hold release threshold startup demod frame; do \
+		for corner in $(CROSSINGS); do \
+			command="signoff sim crossings/ferdet.toml $$bench --corner $$corner"; \
+			[ $$bench = threshold ] && command="$$command --samples 0"; \
+			command="$$command -j 1 --out build/crossings/$${bench}_$$corner"; \
+			echo "$$command"; \
+			$$command || status=1; \
+		done; \
+	done; exit $${status:-0}

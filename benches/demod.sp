@@ -41,9 +41,13 @@ xdut vdd_dut 0 en env nb pb data clk ferdet_demod
 xloaddata data_load data vdd 0 sg13g2_inv_1
 xloadclk clk_load clk vdd 0 sg13g2_inv_1
 
-.save v(env) v(data) v(clk) v(xdut.v1) v(xdut.v2) i(vdut)
+.save v(env) v(data) v(clk) v(xdut.v1) v(xdut.v2) v(xdut.ready) i(vdut)
 * tmax of 50 ns, the default of tstep triples the run time
 .tran 1n 24250n 0 50n
+
+* start-up hold after EN, then held low while EN is low
+.meas tran ready_s when v(xdut.ready)={vdd/2} rise=1
+.meas tran ready_after_en_us param='(ready_s - 1001n)*1e6'
 
 * held low while EN is low
 .meas tran data_max_off max v(data) from=0 to=990n
@@ -52,25 +56,25 @@ xloadclk clk_load clk vdd 0 sg13g2_inv_1
 .meas tran clk_low_en param='clk_max_off < 0.1*vdd'
 
 * each sequence bit from DATA at the CLK rise that starts the second bit after it
-.meas tran data3 find v(data) when v(clk)={vdd/2} rise=5
-.meas tran data4 find v(data) when v(clk)={vdd/2} rise=6
-.meas tran data5 find v(data) when v(clk)={vdd/2} rise=7
-.meas tran data6 find v(data) when v(clk)={vdd/2} rise=8
-.meas tran data7 find v(data) when v(clk)={vdd/2} rise=9
-.meas tran data8 find v(data) when v(clk)={vdd/2} rise=10
-.meas tran data9 find v(data) when v(clk)={vdd/2} rise=11
-.meas tran data10 find v(data) when v(clk)={vdd/2} rise=12
-.meas tran data11 find v(data) when v(clk)={vdd/2} rise=13
-.meas tran data12 find v(data) when v(clk)={vdd/2} rise=14
-.meas tran data13 find v(data) when v(clk)={vdd/2} rise=15
-.meas tran data14 find v(data) when v(clk)={vdd/2} rise=16
-.meas tran data15 find v(data) when v(clk)={vdd/2} rise=17
-.meas tran data16 find v(data) when v(clk)={vdd/2} rise=18
-.meas tran data17 find v(data) when v(clk)={vdd/2} rise=19
-.meas tran data18 find v(data) when v(clk)={vdd/2} rise=20
-.meas tran data19 find v(data) when v(clk)={vdd/2} rise=21
-.meas tran data20 find v(data) when v(clk)={vdd/2} rise=22
-.meas tran data21 find v(data) when v(clk)={vdd/2} rise=23
+.meas tran data3 find v(data) when v(clk)={vdd/2} rise=1 td=5150n
+.meas tran data4 find v(data) when v(clk)={vdd/2} rise=1 td=6150n
+.meas tran data5 find v(data) when v(clk)={vdd/2} rise=1 td=7150n
+.meas tran data6 find v(data) when v(clk)={vdd/2} rise=1 td=8150n
+.meas tran data7 find v(data) when v(clk)={vdd/2} rise=1 td=9150n
+.meas tran data8 find v(data) when v(clk)={vdd/2} rise=1 td=10150n
+.meas tran data9 find v(data) when v(clk)={vdd/2} rise=1 td=11150n
+.meas tran data10 find v(data) when v(clk)={vdd/2} rise=1 td=12150n
+.meas tran data11 find v(data) when v(clk)={vdd/2} rise=1 td=13150n
+.meas tran data12 find v(data) when v(clk)={vdd/2} rise=1 td=14150n
+.meas tran data13 find v(data) when v(clk)={vdd/2} rise=1 td=15150n
+.meas tran data14 find v(data) when v(clk)={vdd/2} rise=1 td=16150n
+.meas tran data15 find v(data) when v(clk)={vdd/2} rise=1 td=17150n
+.meas tran data16 find v(data) when v(clk)={vdd/2} rise=1 td=18150n
+.meas tran data17 find v(data) when v(clk)={vdd/2} rise=1 td=19150n
+.meas tran data18 find v(data) when v(clk)={vdd/2} rise=1 td=20150n
+.meas tran data19 find v(data) when v(clk)={vdd/2} rise=1 td=21150n
+.meas tran data20 find v(data) when v(clk)={vdd/2} rise=1 td=22150n
+.meas tran data21 find v(data) when v(clk)={vdd/2} rise=1 td=23150n
 .meas tran bits_ok param='(data3 > vdd/2) + (data4 > vdd/2) + (data5 > vdd/2) + (data6 > vdd/2) + (data7 < vdd/2) + (data8 > vdd/2) + (data9 < vdd/2) + (data10 > vdd/2) + (data11 > vdd/2) + (data12 < vdd/2) + (data13 > vdd/2) + (data14 < vdd/2) + (data15 < vdd/2) + (data16 < vdd/2) + (data17 < vdd/2) + (data18 < vdd/2) + (data19 > vdd/2) + (data20 > vdd/2) + (data21 < vdd/2)'
 
 * capacitor voltages at the decision of bit 3 (65 %) and bit 9 (35 %)

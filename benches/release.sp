@@ -7,31 +7,84 @@ venable en 0 {vdd}
 rtrim1 trim1 0 1k
 xbias vdd 0 en vdd trim1 nb pb ferdet_bias
 
-* carrier from a 200 ohm source, on from 1 us, cut at tcut within one cycle
+* two detector and comparator pairs from 200 ohm sources, on from 1 us. the first carrier is
+* cut at an upward zero crossing, a quarter period after the last trough, the second right after
+* a crest
 vrfdc rfdc 0 {vdd}
-benv env 0 v = {carrier_mv*1e-3}*(time > 1u)*(time < tcut)
-bcar rfs rfdc v = v(env)*sin(2*3.14159265*40e6*time)
-rrf rfs rf 200
+benvzero envzero 0 v = {carrier_mv*1e-3}*(time > 1u)*(time < tcut)
+bcarzero rfszero rfdc v = v(envzero)*sin(2*3.14159265*40e6*time)
+rrfzero rfszero rfzero 200
+benvcrest envcrest 0 v = {carrier_mv*1e-3}*(time > 1u)*(time < tcut + 6.5n)
+bcarcrest rfscrest rfdc v = v(envcrest)*sin(2*3.14159265*40e6*time)
+rrfcrest rfscrest rfcrest 200
 
-xdet vdd 0 rf nb vs vr ferdet_detector
-xcmp vdd 0 vs vr nb pb comp ferdet_comparator
-xload ld comp vdd 0 sg13g2_inv_1
+xdetzero vdd 0 rfzero nb vszero vrzero ferdet_detector
+xrelzero vdd 0 rfzero nb pb vszero vrzero ferdet_release
+xcmpzero vdd 0 vszero vrzero nb pb compzero ferdet_comparator
+xloadzero ldzero compzero vdd 0 sg13g2_inv_1
+xdetcrest vdd 0 rfcrest nb vscrest vrcrest ferdet_detector
+xrelcrest vdd 0 rfcrest nb pb vscrest vrcrest ferdet_release
+xcmpcrest vdd 0 vscrest vrcrest nb pb compcrest ferdet_comparator
+xloadcrest ldcrest compcrest vdd 0 sg13g2_inv_1
 
-.tran 0.5n 3.5u
-.meas tran release_s trig v(env) val={carrier_mv*0.5e-3} fall=1 targ v(comp) val={vdd/2} td={tcut} fall=1
-.meas tran release_ns param='release_s*1e9'
-.meas tran vs_rest avg v(vs) from=0.7u to=0.95u
-.meas tran vr_rest avg v(vr) from=0.7u to=0.95u
-.meas tran offset_mv param='(vr_rest-vs_rest)*1e3'
-.meas tran vs_on avg v(vs) from=2.1u to=2.45u
-.meas tran vr_on avg v(vr) from=2.1u to=2.45u
-.meas tran clamp_mv param='(vs_on-vr_on)*1e3'
-.meas tran idd_on avg i(vsupply) from=2.1u to=2.45u
-.meas tran idd_off avg i(vsupply) from=0.7u to=0.95u
-.meas tran clamp_ua param='(idd_off-idd_on)*1e6'
+.save v(vdd) v(compzero) v(compcrest) v(vszero) v(vrzero) v(vscrest) v(vrcrest) v(rfzero)
+.save v(xdetzero.well) i(vrfdc)
+
+* the release counts only for a receiver that saw the carrier: COMP must stay high over the
+* last 200 ns of it, or no release figure is printed and the row fails
+.control
+tran 0.5n 3.2u
+let half = v(vdd)[0]/2
+let tcut = 2.5e-6
+let tcrest = 2.5065e-6
+
+meas tran comp_on_zero_v min v(compzero) from=2.3u to=2.5u
+meas tran comp_on_crest_v min v(compcrest) from=2.3065u to=2.5065u
+meas tran fall_zero_s when v(compzero)=$&half fall=last from=2.4u
+meas tran fall_crest_s when v(compcrest)=$&half fall=last from=2.4u
+meas tran cross_zero_s when v(vszero)=v(vrzero) fall=last from=2.4u
+meas tran cross_crest_s when v(vscrest)=v(vrcrest) fall=last from=2.4u
+
+let steady = (comp_on_zero_v gt half) and (comp_on_crest_v gt half)
+if steady
+  let release_zero_ns = (fall_zero_s - tcut)*1e9
+  let release_crest_ns = (fall_crest_s - tcrest)*1e9
+  let release_ns = release_zero_ns
+  if release_crest_ns gt release_ns
+    let release_ns = release_crest_ns
+  end
+  let detector_zero_ns = (cross_zero_s - tcut)*1e9
+  let detector_crest_ns = (cross_crest_s - tcrest)*1e9
+  let comparator_zero_ns = release_zero_ns - detector_zero_ns
+  let comparator_crest_ns = release_crest_ns - detector_crest_ns
+  print release_ns release_zero_ns release_crest_ns
+  print detector_zero_ns detector_crest_ns comparator_zero_ns comparator_crest_ns
+else
+  echo "release: COMP was not steady high over the last 200 ns of carrier, so no release is timed"
+end
+
+* rest offset, clamp level and the clamp's share of the supply current at the carrier
+meas tran vs_rest avg v(vszero) from=0.7u to=0.95u
+meas tran vr_rest avg v(vrzero) from=0.7u to=0.95u
+let offset_mv = (vr_rest - vs_rest)*1e3
+meas tran vs_on avg v(vszero) from=2.1u to=2.45u
+meas tran vr_on avg v(vrzero) from=2.1u to=2.45u
+let clamp_mv = (vs_on - vr_on)*1e3
+meas tran irf_on avg i(vrfdc) from=2.1u to=2.45u
+meas tran irf_off avg i(vrfdc) from=0.7u to=0.95u
+let tank_ua = -irf_on*1e6/2
+let clamp_ua = (irf_off - irf_on)*1e6/2
+print offset_mv clamp_mv tank_ua clamp_ua
 
 * forward bias of the signal diode's junctions to its switched well
-.meas tran source_forward_v max par('v(rf)-v(xdet.well)') from=1.5u to=2.45u
-.meas tran drain_forward_v max par('v(vs)-v(xdet.well)') from=1.5u to=2.45u
-.meas tran junction_forward_mv param='max(source_forward_v,drain_forward_v)*1e3'
+let source_forward = v(rfzero) - v(xdetzero.well)
+let drain_forward = v(vszero) - v(xdetzero.well)
+meas tran source_forward_v max source_forward from=1.5u to=2.45u
+meas tran drain_forward_v max drain_forward from=1.5u to=2.45u
+let junction_forward_mv = source_forward_v*1e3
+if drain_forward_v gt source_forward_v
+  let junction_forward_mv = drain_forward_v*1e3
+end
+print junction_forward_mv
+.endc
 .end

@@ -6,6 +6,7 @@ venable en 0 {vdd}
 rtrim1 trim1 0 1k
 xbias vdd 0 en vdd trim1 nb pb ferdet_bias
 xdet vdd 0 rf nb vs vr ferdet_detector
+xrel vdd 0 rf nb pb vs vr ferdet_release
 xcmp vdd 0 vs vr nb pb comp ferdet_comparator
 xhold vdd 0 comp nb pb env ferdet_hold
 xload envload env vdd 0 sg13g2_inv_1

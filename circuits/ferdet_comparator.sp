@@ -1,27 +1,38 @@
 .subckt ferdet_comparator VDD VSS INP INN NB PB OUT
 
+* input filters
+* equal rhigh in front of each input; with the input pair's gate capacitance they take the
+* carrier sawtooth down before the pair, so the first stage needs no averaging capacitor
+xfilterp INP INPF VSS rhigh w=0.5u l=8u
+xfiltern INN INNF VSS rhigh w=0.5u l=8u
+
 * input pair
-* 10 um2 each keeps the offset sigma near 1 mV; 100 nA/um holds them in weak inversion for gm/ID near 28
-xinp X INP TAIL VSS sg13_lv_nmos w=5u l=2u
-xinn D INN TAIL VSS sg13_lv_nmos w=5u l=2u
+* 10 um2 each keeps the offset sigma near 1 mV; 200 nA/um holds them in weak inversion
+xinp X INPF TAIL VSS sg13_lv_nmos w=5u l=2u
+xinn D INNF TAIL VSS sg13_lv_nmos w=5u l=2u
 
 * mirror load, diode on the INN side
-* l=2u for gain
-xloadd D D VDD VDD sg13_lv_pmos w=2u l=2u
-xloadx X D VDD VDD sg13_lv_pmos w=2u l=2u
+* l=2u for gain; wide, so the diode drops little and the input pair keeps its drain headroom
+* with inputs some 0.2 V below VDD at 1.32 V and 70 C
+xloadd D D VDD VDD sg13_lv_pmos w=4u l=2u
+xloadx X D VDD VDD sg13_lv_pmos w=4u l=2u
 
-* averaging capacitor at X
-* VS carries a sawtooth of about k*n*U_T at 40 MHz; 300 fF puts the first stage's gain at
-* the carrier below 0.3 at every corner, so the output does not toggle with the carrier
-xaverage VDD X cap_cmim w=14u l=14u
+* tail of ten 2 um fingers, the width of the detector's sinks, so that it copies NB in their
+* ratio (about 3 uA at tt); a single wide finger has a lower threshold and carries more than twice that
+xtail TAIL NB VSS VSS sg13_lv_nmos w=20u l=2u ng=10
 
-* 1 uA tail from NB
-xtail TAIL NB VSS VSS sg13_lv_nmos w=10u l=2u
+* falling-side hysteresis
+* while OUT is high a fifth of the tail is added to X, so VS must fall some 15 mV below VR
+* before OUT falls; the rising trip, and with it the threshold, is left alone
+xhysteresis X OUT HYST VSS sg13_lv_nmos w=0.3u l=0.13u
+xhysteresiss HYST NB VSS VSS sg13_lv_nmos w=4u l=2u ng=2
 
-* second stage, PMOS common source with a 1 uA sink
-* same current density as the load diode, so Y sits near mid-rail at balance
-xsecond Y X VDD VDD sg13_lv_pmos w=4u l=2u
-xsink Y NB VSS VSS sg13_lv_nmos w=10u l=2u
+* second stage, PMOS common source with a sink of eight fingers (about 2.5 uA), which pulls Y
+* down quickly against its wiring when COMP falls
+* at the load diode's current density, so Y sits near mid-rail at balance; short, so that X
+* carries little gate capacitance
+xsecond Y X VDD VDD sg13_lv_pmos w=2u l=0.5u
+xsink Y NB VSS VSS sg13_lv_nmos w=16u l=2u ng=8
 
 * output buffer
 * minimum inverters, the first long to limit crowbar current on the slow Y edge

@@ -48,9 +48,20 @@ xc Y VSS cap_cmim w={side} l={side}
 .subckt ferdet_demod VDD VSS EN ENV NB PB DATA CLK
 * NB is not used, the block only sources current
 
+* start-up hold
+* a PB copy charges READYC once the bias runs after EN, so ENV reaches the logic only after the
+* bias and the detector have settled, about 1 us after EN at tt. EN low empties the capacitor.
+xready READYC PB VDD VDD sg13_lv_pmos w=0.4u l=2u
+xreadyc READYC VSS cap_cmim w=7u l=7u
+xreadyr READYC ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* long first stage, its input ramps for about a microsecond
+xready1n READYB1 READYC VSS VSS sg13_lv_nmos w=0.15u l=2u
+xready1p READYB1 READYC VDD VDD sg13_lv_pmos w=0.3u l=2u
+xready2 READY READYB1 VDD VSS ferdet_demod_inv
+
 * enable and input buffer
 xenb ENB EN VDD VSS ferdet_demod_inv
-xenvb ENVB ENV VDD VSS ferdet_demod_inv
+xenvb ENVB ENV READY VDD VSS ferdet_demod_nand
 xenvp ENVP ENVB VDD VSS ferdet_demod_inv
 
 * edge delays
@@ -85,7 +96,9 @@ xsw1 V1 S1B SRC VDD sg13_lv_pmos w=0.5u l=0.13u
 * same as the C1 switch so the injected charge matches
 xsw2 V2 S2B SRC VDD sg13_lv_pmos w=0.5u l=0.13u
 
-* c1 and c2, 11 and 9 equal units for the 55:45 ratio
+* c1 and c2, 12 and 11 equal units for a 52:48 decision, the middle of the read shares that the
+* pulse-width testbench measured over corners and carriers (61.7 % lowest for a '1', 41.5 %
+* highest for a '0')
 * unit of about 22 fF, perimeter included, so the ratio holds over the cap corner
 xc1u0 V1 VSS cap_cmim w=3.8u l=3.8u
 xc1u1 V1 VSS cap_cmim w=3.8u l=3.8u
@@ -98,6 +111,7 @@ xc1u7 V1 VSS cap_cmim w=3.8u l=3.8u
 xc1u8 V1 VSS cap_cmim w=3.8u l=3.8u
 xc1u9 V1 VSS cap_cmim w=3.8u l=3.8u
 xc1u10 V1 VSS cap_cmim w=3.8u l=3.8u
+xc1u11 V1 VSS cap_cmim w=3.8u l=3.8u
 xc2u0 V2 VSS cap_cmim w=3.8u l=3.8u
 xc2u1 V2 VSS cap_cmim w=3.8u l=3.8u
 xc2u2 V2 VSS cap_cmim w=3.8u l=3.8u
@@ -107,6 +121,8 @@ xc2u5 V2 VSS cap_cmim w=3.8u l=3.8u
 xc2u6 V2 VSS cap_cmim w=3.8u l=3.8u
 xc2u7 V2 VSS cap_cmim w=3.8u l=3.8u
 xc2u8 V2 VSS cap_cmim w=3.8u l=3.8u
+xc2u9 V2 VSS cap_cmim w=3.8u l=3.8u
+xc2u10 V2 VSS cap_cmim w=3.8u l=3.8u
 * estimated wire load, routed alike
 xw1 V1 VSS cparasitic c=2f
 xw2 V2 VSS cparasitic c=2f
@@ -165,6 +181,8 @@ xwd DATA VSS cparasitic c=2f
 xwenb ENB VSS cparasitic c=1f
 xwenvb ENVB VSS cparasitic c=1f
 xwenvp ENVP VSS cparasitic c=1f
+xwreadyb1 READYB1 VSS cparasitic c=1f
+xwready READY VSS cparasitic c=1f
 xwd1 D1 VSS cparasitic c=1f
 xwd1b D1B VSS cparasitic c=1f
 xwd2 D2 VSS cparasitic c=1f

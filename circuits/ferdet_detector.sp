@@ -38,29 +38,4 @@ xcr VDD VR cap_cmim w=10.5u l=10.5u
 xwell0 WELL VS RF WELL sg13_lv_pmos w=0.5u l=0.5u
 xwell1 WELL RF VS WELL sg13_lv_pmos w=0.5u l=0.5u
 
-* follower of VR for the clamp
-* 100 nA sets VF about 0.2 V below VR, which puts the clamp's onset far enough above the
-* trip that the threshold at the fast corner stays below 170 mV
-xfollow VDD VR VF VSS sg13_lv_nmos w=1u l=2u
-xfollows VF NB VSS VSS sg13_lv_nmos w=1u l=2u
-
-* vs clamp
-* wide and short so that it takes microamps a little above its onset, which lies far enough
-* above VR to leave the trip alone
-xclamp VSS VF VS VDD sg13_lv_pmos w=10u l=0.5u
-
-* release assist, fed forward from the carrier itself
-* the sense device conducts only on RF peaks above VDD plus its threshold, about 0.4 V, so
-* it stays off up to the largest trip. While a large carrier is on, and for some 30 ns after
-* it stops, Q switches a bounded sink onto VS, which speeds the release
-xbig Q VDD RF WELL sg13_lv_pmos w=6u l=0.5u
-* wide load keeps Q below the switch threshold for carriers near the trip
-xbigload Q Q VSS VSS sg13_lv_nmos w=2u l=1u
-* holds Q for about one bit edge after the carrier stops
-xbighold Q VSS cap_cmim w=20u l=20u
-* switch, short so that it opens quickly once Q falls
-xassist VS Q ASSIST VSS sg13_lv_nmos w=2u l=0.5u
-* 1.6 uA bound from NB, PTAT like the sinks it adds to
-xassists ASSIST NB VSS VSS sg13_lv_nmos w=16u l=2u
-
 .ends ferdet_detector

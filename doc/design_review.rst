@@ -3,9 +3,13 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. A second
 reading of the plan and the specification added cases S1 and S2. Each of these held for the
-plan as written. A review of the first cut's runs found cases C1 to C8, of which only C8 is
-mended and listed here so far. The last column names the testbench or run that covers each
-case, and says where the cover is still missing.
+plan as written. A review of the first cut's runs found cases C1 to C8, and a review of the
+revised plan found V1 to V4. The design note on the release (Release after carrier loss) was
+reviewed before it was built by one reviewer who had no part in it and got only the
+specification and the note, and its findings are W1 to W13 in the second table. The last column
+names the testbench or run that covers each case, and says where the cover is still missing.
+Figures come from the schematic, from single runs of the named testbench with signoff sim on the
+final circuit unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -112,6 +116,67 @@ case, and says where the cover is still missing.
      - threshold at every corner (126, 120 and 159 mV at tt, slow and fast), and
        pulse_width at slow, which decodes 32 of 32 bits at 220 and 600 mV with a shortest
        ENV low time of 121 ns.
+   * - C1
+     - The release assist of the first cut was on while the carrier was on. At fast and
+       600 mV its sink put a sawtooth of −163 to +321 mV on VS − VR, COMP toggled at 40 MHz
+       and no bit was received.
+     - serious
+     - The assist moved into its own block (ferdet_release). It fires only once carrier events
+       have stopped for longer than their gap, and only after a carrier has armed it.
+     - frame and pulse_width at fast and 600 mV decode 32 of 32 bits with one COMP rise per
+       burst.
+   * - C2
+     - The release testbench timed the first COMP fall after the cut, so at fast it gave
+       10.6 ns from the toggling of a receiver that detected nothing.
+     - serious
+     - The testbench prints a release only when COMP stayed high over the last 200 ns of
+       carrier, times the last fall, and cuts two carriers, one at an upward zero crossing and
+       one right after a crest. The row takes the longer.
+     - release at every corner: 32.7, 50.7 and 22.0 ns at tt, slow and fast.
+   * - C3
+     - The first clamp's level was Vtp − Vtn, so it sat 47 mV above VR at fast and moved the
+       fast threshold.
+     - serious
+     - The clamp's gate is set by a PMOS diode below a copy of VR made of a replica half unit at
+       a tenth of the replica's current, so its current is exponential in VS − VR with the
+       diodes' own slope and about 10 nA at the trip.
+     - release prints clamp_mv (246, 270 and 214 mV at tt, slow and fast) and tank_ua;
+       threshold (114.7, 98.2 and 119.6 mV) and threshold_mismatch at every corner.
+   * - C4
+     - The 300 fF averaging capacitor on the comparator's first stage, slewed by about 0.7 uA,
+       set most of the release and attack delays.
+     - serious
+     - The capacitor is gone. Equal rhigh resistors in front of the inputs and the input pair's
+       gate capacitance take the sawtooth down, the second stage's gate is small, and the tail
+       is ten 2 um fingers (about 3 uA at tt).
+     - release prints detector_*_ns and comparator_*_ns apart (slow, cut after a crest:
+       25.5 ns to the crossing, 25.2 ns in the comparator).
+   * - C5
+     - No hysteresis: leading edges double-pulsed at fast and at ff, 70 C, 1.08 V.
+     - serious
+     - A falling-side hysteresis, a fifth of the tail switched onto the first stage's output
+       while COMP is high, chosen below the rest offset so that the sink alone can still reach
+       the falling trip.
+     - frame, ripple_frame and pulse_width print comp_rises_per_burst_min and _max, one in
+       every run at tt, slow and fast. The core configuration's comparator_hysteresis row
+       prints the hysteresis of the comparator alone.
+   * - C6
+     - The decision at 55 % sat at the edge of the read window.
+     - serious
+     - Attack and release now both take tens of ns. pulse_width prints the share of the bit that
+       each extreme pulse reads and its margin. Over tt, slow and fast at 220 and 600 mV the
+       lowest share of a 65 % '1' was 61.7 % (fast, 220 mV) and the highest of a 35 % '0' was
+       41.5 % (slow, 600 mV), so C1:C2 is 12:11 (52.2 %).
+     - pulse_width at every corner and both carriers prints share_*_pct and margin_*_pct.
+   * - C7
+     - A CLK pulse came 430 to 551 ns after EN at fast and 1.32 V, without carrier.
+     - serious
+     - The demodulator passes ENV to its logic only once a PB copy has charged a capacitor after
+       EN, about 0.9 us after EN at tt (1.6 us at slow, 0.43 us at fast, demod testbench), so
+       it waits for the bias to run. The comparator's hysteresis also keeps COMP low while the
+       detector settles.
+     - ripple_idle counts DATA, CLK and ENV edges from the rise of EN: none at fast with
+       100 mVpp. The startup testbench adds a supply ramp with a 600 mV carrier on the tank.
    * - C8
      - Whole-circuit runs stopped with "Timestep too small" in flips of the hold timer's
        Schmitt triggers. The Newton iteration of a 1 ns step diverged to NaN, and every
@@ -124,3 +189,125 @@ case, and says where the cover is still missing.
        with EN low had needed gmin stepping and then failed at fast.
      - Every whole-circuit run of the sign-off run of .ci/run completes at tt, slow and
        fast. The whole circuit has not been run at the crossings.
+   * - V1
+     - A PMOS clamp has the diode's own slope, so one harmless at the trip lets VS sit about
+       150 mV above VR under 600 mV at slow, and holding VS lower costs tens of uA from the tank.
+     - serious
+     - The release is carried by the assist, from wherever the clamp leaves VS. The clamp only
+       bounds the junction bias and the diode's current, and its tank current is counted.
+     - release prints clamp_mv, tank_ua (8.1 uA at tt) and junction_forward_mv. current at tt
+       gives 8.4 uA at 220 mV and 12.8 uA at 600 mV.
+   * - V2
+     - A missing-crest trigger with one absolute time constant must wait more than a carrier
+       period at fast, so 36 to 49 ns at slow.
+     - serious
+     - Events are sensed on both half-waves by sensors biased like the replica, so near the
+       threshold the gap between events is about 4 ns and at 600 mV less. The fire timer waits
+       for that gap (about 8 ns at fast and 15 ns at slow), not for a period.
+     - release at slow, cut right after a crest and at the bench's phase (50.7 and 47.5 ns).
+   * - V3
+     - Averaging inside the comparator leaves a residue of the sawtooth, and a centred
+       hysteresis raises the fast threshold.
+     - serious
+     - The sawtooth is filtered in front of the input pair and the hysteresis is on the falling
+       side only.
+     - threshold and threshold_mismatch at fast; release at slow.
+   * - V4
+     - The whole-circuit and threshold runs need 7,300 to 12,800 run-seconds, 61 to 107 minutes
+       on 2 cores.
+     - moderate
+     - Benches run once each at each corner, and the threshold is bisected over settled steps.
+     - .ci/run prints the wall and CPU time of each sign-off run. The 2-core run has not been
+       made.
+
+Review of the release design note
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - W1
+     - The R·C of rhigh and cap_cmim spreads 2.4 from fast to slow, so the note's fire timer
+       put the slow release at 64.5 ns.
+     - serious
+     - The fire timer is current-charged from PB and waits only for the gap between events.
+     - release at slow: 50.7 ns.
+   * - W2
+     - The trough sensor, an NMOS with body effect, was far weaker than the crest sensor, so
+       between their onsets only crests fired and the trigger fired every period.
+     - serious
+     - Matched PMOS sensors biased like the replica, and arming needs a larger event than
+       holding the fire node.
+     - frame and pulse_width at 600 mV at fast print one COMP rise per burst. A sweep of
+       steady carriers from 250 to 600 mV was run only at slow (300, 400 and 500 mV, release
+       testbench), where it found the fault of the failure note "Release assist fired during the
+       carrier" before the fix.
+   * - W3
+     - At the bench's phase the last effective event could be a crest 17 ns before the cut,
+       hiding the worst phase.
+     - moderate
+     - The testbench cuts at an upward zero crossing and right after a crest, and takes the
+       longer release.
+     - release at every corner. Cuts at the trough and the downward zero crossing are not run.
+   * - W4
+     - Through the Q 4 tank the carrier decays over about 32 ns after the drive stops.
+     - moderate
+     - None in the release testbench, which drives RF from a 200 ohm source. The frame and
+       pulse-width testbenches drive the coupled tank.
+     - pulse_width at every corner and both carriers decodes with the margins it prints.
+   * - W5
+     - Without an assist at 220 mV the slow release would take about 108 ns.
+     - serious
+     - The replica-biased sensors arm the assist at 220 mV.
+     - release at slow and 220 mV: 46.0 ns (before the comparator's current was set; not rerun
+       since).
+   * - W6
+     - Carriers from 250 to 500 mV at slow were left without an assist.
+     - serious
+     - As W5.
+     - release at slow, 400 mV: 55.3 ns with the first replica-biased sensors (not rerun since).
+   * - W7
+     - The clamp and the sensors draw more from the tank at 600 mV than the note said.
+     - moderate
+     - Counted in the supply current.
+     - release prints tank_ua; current at tt and 600 mV gives 12.8 uA.
+   * - W8
+     - Without averaging, the comparator's rising trip follows the sawtooth's peak and the
+       threshold smears.
+     - moderate
+     - The inputs are filtered, and the threshold testbench counts a carrier only when ENV stays
+       high over the last 200 ns.
+     - threshold at every corner. The model's comparison with the transistors is not built
+       (listed in signoff/pending).
+   * - W9
+     - Ripple moves the fire timer's trip and can add to small carriers' crests.
+     - moderate
+     - The sensors and their bias ride on VDD together, and the assist never acts unarmed.
+     - ripple_idle at every corner with 100 and 200 mVpp, and ripple_frame at every corner.
+   * - W10
+     - The wells of the RF-side PMOS devices were not stated.
+     - minor
+     - The signal diode's well and the crest sensor's well each follow the higher of RF and the
+       other terminal.
+     - release and startup print the peak forward bias of the signal diode's junctions.
+   * - W11
+     - The note's event gaps were mis-stated.
+     - minor
+     - The note now gives the gaps of the built sensors.
+     - none beyond release at fast.
+   * - W12
+     - Clamp and assist at the trip.
+     - no fault
+     - none
+     - threshold_mismatch at every corner.
+   * - W13
+     - Assist current and recovery.
+     - no fault
+     - none
+     - pulse_width at slow and 600 mV.

@@ -107,10 +107,10 @@ def test_false_edges_need_a_live_burst():
     glitch = square(time, [5e-6, 5.1e-6, 9e-6, 9.2e-6])
     waves["clk"] = np.maximum(waves["clk"], glitch)
     case = decode.Case(22e-6, 2, 4, bits, fractions)
-    figures = decode.idle_figures(time, waves, case, LEVEL, 1e-6)
+    figures = decode.idle_figures(time, waves, case, LEVEL, 1e-6, 1e-6)
     assert figures["false_edges"] == 4
     dead = {name: np.zeros_like(time) for name in waves}
-    assert "false_edges" not in decode.idle_figures(time, dead, case, LEVEL, 1e-6)
+    assert "false_edges" not in decode.idle_figures(time, dead, case, LEVEL, 1e-6, 1e-6)
 
 
 def test_missing_waves_fail(tmp_path, monkeypatch):
@@ -139,3 +139,88 @@ def test_a_garbled_case_fails(tmp_path):
     path.write_text("1 0.75\n0 0.25\n")
     with pytest.raises(decode.WaveError):
         decode.read_case(path)
+
+
+def pulse_frame(pulses, start=3e-6, lag_rise=0.1e-6, lag_fall=0.1e-6):
+    """ENV of a receiver that delays every rising edge by lag_rise and every falling edge by lag_fall."""
+    end = start + (len(pulses) + 1) * decode.BIT_S
+    time = np.arange(0, end, STEP)
+    edges = []
+    for index, (_, fraction) in enumerate(pulses):
+        rise = start + index * decode.BIT_S
+        edges += [rise + lag_rise, rise + fraction * decode.BIT_S + lag_fall]
+    return time, square(time, edges)
+
+
+EXTREME_WORD = [(1, 0.75), (0, 0.25), (1, 0.65), (0, 0.35), (1, 0.80), (0, 0.20), (1, 0.65), (0, 0.20), (0, 0.25)]
+
+
+def extreme_case():
+    bits = [bit for bit, _ in EXTREME_WORD]
+    fractions = [fraction for _, fraction in EXTREME_WORD]
+    return decode.Case(3e-6, 2, 6, bits, fractions)
+
+
+def test_shares_of_an_ideal_receiver_are_the_sent_fractions():
+    time, env = pulse_frame(EXTREME_WORD)
+    shares = decode.read_shares(time, env, LEVEL, extreme_case())
+    assert shares[(1, 0.65)] == pytest.approx(0.65, abs=0.003)
+    assert shares[(1, 0.80)] == pytest.approx(0.80, abs=0.003)
+    assert shares[(0, 0.20)] == pytest.approx(0.20, abs=0.003)
+    assert shares[(0, 0.35)] == pytest.approx(0.35, abs=0.003)
+
+
+def test_a_slow_release_lengthens_every_pulse_and_its_margin_has_a_sign():
+    # 100 ns more on the falling edge than on the rising edge: every share grows by 0.1
+    time, env = pulse_frame(EXTREME_WORD, lag_rise=0.05e-6, lag_fall=0.15e-6)
+    figures = decode.share_figures(decode.read_shares(time, env, LEVEL, extreme_case()))
+    assert figures["share_zero_35_pct"] == pytest.approx(45, abs=0.3)
+    assert figures["margin_zero_35_pct"] == pytest.approx(100 * decode.DECISION_SHARE - 45, abs=0.3)
+    assert figures["margin_one_65_pct"] == pytest.approx(75 - 100 * decode.DECISION_SHARE, abs=0.3)
+
+
+def test_the_worst_share_is_picked_in_either_order():
+    # the two 65 % ones are shortened by different amounts, first one way round and then the other
+    for shorter, longer in ((0.60, 0.63), (0.63, 0.60)):
+        word = list(EXTREME_WORD)
+        word[2], word[6] = (1, shorter), (1, longer)
+        time, env = pulse_frame(word)
+        case = extreme_case()
+        case.fractions[2] = case.fractions[6] = 0.65
+        shares = decode.read_shares(time, env, LEVEL, case)
+        assert shares[(1, 0.65)] == pytest.approx(0.60, abs=0.003)
+
+
+def test_a_missing_pulse_is_an_error_not_a_share():
+    time, env = pulse_frame(EXTREME_WORD)
+    env[(time > 5e-6) & (time < 6e-6)] = 0.0
+    with pytest.raises(decode.WaveError):
+        decode.read_shares(time, env, LEVEL, extreme_case())
+
+
+def test_comp_edges_per_burst_see_a_double_pulse():
+    time, env = pulse_frame(EXTREME_WORD)
+    fewest, most = decode.burst_edges(time, env, LEVEL, extreme_case())
+    assert (fewest, most) == (1, 1)
+    doubled = np.where((time > 5.12e-6) & (time < 5.14e-6), 0.0, env)
+    fewest, most = decode.burst_edges(time, doubled, LEVEL, extreme_case())
+    assert (fewest, most) == (1, 2)
+
+
+def test_idle_edges_count_from_enable():
+    word = [1, 0, 1, 1]
+    bits, fractions = frame(word)
+    time, waves = receiver(bits, fractions, start=22e-6)
+    case = decode.Case(22e-6, 2, 4, bits, fractions)
+    glitch = (time > 0.5e-6) & (time < 0.6e-6)
+    waves["clk"] = np.where(glitch, 1.2, waves["clk"])
+    assert decode.idle_figures(time, waves, case, LEVEL, 0.2e-6, 0.2e-6)["false_edges"] == 2
+    assert decode.idle_figures(time, waves, case, LEVEL, 1e-6, 1e-6)["false_edges"] == 0
+
+
+def test_waves_with_a_nan_fail(tmp_path):
+    rows = [f"{index}e-9 0 {index}e-9 0 {index}e-9 0 {index}e-9 0" for index in range(20)]
+    rows[5] = "5e-9 nan 5e-9 0 5e-9 0 5e-9 0"
+    (tmp_path / "waves.txt").write_text("\n".join(rows) + "\n")
+    with pytest.raises(decode.WaveError):
+        decode.read_waves(tmp_path / "waves.txt")

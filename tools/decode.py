@@ -17,6 +17,9 @@ ROOT = Path(__file__).resolve().parent.parent
 WAVES = "waves.txt"
 COLUMNS = ("clk", "data", "env", "comp")
 BIT_S = 1e-6
+# C1:C2 of the demodulator, in capacitor units: a pulse reads as '1' above this share of the bit
+DECISION_SHARE = 12 / 23
+EXTREMES = ((1, 0.65), (1, 0.80), (0, 0.20), (0, 0.35))
 
 
 class WaveError(Exception):
@@ -122,6 +125,56 @@ def count_edges(time, wave, level, start_s, end_s):
     return int(np.count_nonzero((edges >= start_s) & (edges < end_s)))
 
 
+def burst_edges(time, wave, level, case):
+    """Fewest and most rising edges of the wave inside each bit of the frame, one bit after another."""
+    rises = crossings(time, wave, level, True)
+    counts = []
+    for index in range(len(case.bits)):
+        start = case.start_s + index * BIT_S
+        counts.append(int(np.count_nonzero((rises >= start) & (rises < start + BIT_S))))
+    return min(counts), max(counts)
+
+
+def read_shares(time, wave, level, case):
+    """Share of its bit that each pulse of the wave holds, high time over high plus the low time after it.
+
+    Returns {(bit, fraction): worst share}, the lowest share of a '1' class and the highest of a '0'
+    class, over the pulses of the word whose sent fraction is one of the extremes.
+    """
+    rises = crossings(time, wave, level, True)
+    falls = crossings(time, wave, level, False)
+    worst = {}
+    for index in range(case.word_first, case.word_first + case.word_count):
+        key = (case.bits[index], round(case.fractions[index], 3))
+        if key not in EXTREMES:
+            continue
+        start = case.start_s + index * BIT_S
+        rise = rises[(rises >= start) & (rises < start + BIT_S)]
+        if len(rise) == 0:
+            raise WaveError(f"bit {index} has no rising edge to read a share from")
+        fall = falls[falls > rise[0]]
+        following = rises[rises > rise[0]]
+        if len(fall) == 0 or len(following) == 0 or fall[0] > following[0]:
+            raise WaveError(f"bit {index} has no whole pulse to read a share from")
+        share = (fall[0] - rise[0]) / (following[0] - rise[0])
+        pick = min if key[0] == 1 else max
+        worst[key] = pick(worst.get(key, share), share)
+    missing = [key for key in EXTREMES if key not in worst]
+    if missing:
+        raise WaveError(f"the frame holds no pulse of {missing}")
+    return worst
+
+
+def share_figures(shares):
+    figures = {}
+    for (bit, fraction), share in shares.items():
+        name = f"{'one' if bit else 'zero'}_{round(fraction * 100)}"
+        margin = share - DECISION_SHARE if bit else DECISION_SHARE - share
+        figures[f"share_{name}_pct"] = share * 100
+        figures[f"margin_{name}_pct"] = margin * 100
+    return figures
+
+
 def frame_figures(time, waves, case, level):
     bits_ok, rises, word = decode(time, waves, case, level)
     sent = int("".join(map(str, case.bits[case.word_first:case.word_first + case.word_count])), 2)
@@ -129,6 +182,7 @@ def frame_figures(time, waves, case, level):
     setup, hold = setup_hold(time, waves, rises, level)
     env_high, env_low = widths(time, waves["env"], level, case.start_s, end_s)
     comp_high, comp_low = widths(time, waves["comp"], level, case.start_s, end_s)
+    comp_fewest, comp_most = burst_edges(time, waves["comp"], level, case)
     return {
         "bits_ok": bits_ok,
         "decoded_word": word,
@@ -140,16 +194,22 @@ def frame_figures(time, waves, case, level):
         "env_low_min_ns": env_low * 1e9,
         "comp_high_min_ns": comp_high * 1e9,
         "comp_gap_min_ns": comp_low * 1e9,
+        "comp_rises_per_burst_min": comp_fewest,
+        "comp_rises_per_burst_max": comp_most,
     }
 
 
-def idle_figures(time, waves, case, level, quiet_start_s):
-    """Output edges while no carrier is sent, printed only when the burst after it decodes."""
+def idle_figures(time, waves, case, level, enable_s, env_start_s):
+    """Edges while no carrier is sent, printed only when the burst after it decodes.
+
+    DATA and CLK count from the rise of EN. ENV, an inner net, counts from env_start_s.
+    """
     bits_ok, rises, _ = decode(time, waves, case, level)
     figures = {"burst_bits_ok": bits_ok, "burst_clk_rises": len(rises)}
     if bits_ok == case.word_count and len(rises) == len(case.bits):
         quiet_end_s = case.start_s - 0.5e-6
-        figures["false_edges"] = sum(count_edges(time, waves[name], level, quiet_start_s, quiet_end_s) for name in ("clk", "data", "env"))
+        outputs = sum(count_edges(time, waves[name], level, enable_s, quiet_end_s) for name in ("clk", "data"))
+        figures["false_edges"] = outputs + count_edges(time, waves["env"], level, env_start_s, quiet_end_s)
     return figures
 
 
@@ -161,7 +221,9 @@ def main(argv=None):
     parser.add_argument("kind", choices=sorted(CASES))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
-    parser.add_argument("--quiet-start", type=float, default=1e-6)
+    # EN rises at 0.2 us in benches/receiver.inc
+    parser.add_argument("--enable-rise", type=float, default=0.2e-6)
+    parser.add_argument("--env-start", type=float, default=0.2e-6)
     args = parser.parse_args(argv)
     try:
         if not np.isfinite(args.vdd) or not 0.5 < args.vdd < 2.0:
@@ -170,9 +232,11 @@ def main(argv=None):
         time, waves = read_waves(Path(args.folder) / WAVES)
         level = args.vdd / 2
         if args.kind == "ripple_idle":
-            figures = idle_figures(time, waves, case, level, args.quiet_start)
+            figures = idle_figures(time, waves, case, level, args.enable_rise, args.env_start)
         else:
             figures = frame_figures(time, waves, case, level)
+            if args.kind == "pulse_width":
+                figures.update(share_figures(read_shares(time, waves["env"], level, case)))
     except WaveError as error:
         print(f"decode: {error}", file=sys.stderr)
         return 2

@@ -10,3 +10,7 @@ parasitics, so the stage amplified the sawtooth instead of averaging it.
 
 Fix: 300 fF (cap_cmim) from the first-stage output X to VDD. Its gain at 40 MHz stays below
 0.3 at every corner, while the 1 uA tail still slews X at about 3 mV/ns.
+
+The capacitor has since been replaced by equal rhigh filters in front of the inputs and a
+falling-side hysteresis, which keep the comparator's delay short (design note "Release after
+carrier loss", section Comparator).

@@ -1,0 +1,63 @@
+.subckt ferdet_release VDD VSS RF NB PB VS VR
+
+* clamp reference
+* one replica half unit at a tenth of the replica's current sits at VR
+xcopy VRC VRC VDD VDD sg13_lv_pmos w=8u l=0.5u
+xcopysink VRC NB VSS VSS sg13_lv_nmos w=0.4u l=2u
+* a PMOS diode below it at the same current sets the clamp gate
+xgate GATE GATE VRC VDD sg13_lv_pmos w=8u l=0.5u
+xgatesink GATE NB VSS VSS sg13_lv_nmos w=0.4u l=2u
+
+* vs clamp
+* a tenth of the gate diode's width, so it carries about 10 nA with VS at VR and one e-fold
+* more for every n*U_T above, like the diodes whose level it tracks
+xclamp VSS GATE VS VDD sg13_lv_pmos w=0.8u l=0.5u
+
+* carrier event sensors
+* a matched PMOS pair biased like the replica, so each carries I_B at rest and one e-fold more
+* for every n*U_T of carrier: the crest sensor from RF with its gate on BIAS, the trough sensor
+* from VDD with its gate on RF coupled onto BIAS
+xsensebias BIAS BIAS VDD VDD sg13_lv_pmos w=1u l=1u
+xsensebiass BIAS NB VSS VSS sg13_lv_nmos w=1u l=8u
+* holds BIAS against the carrier that the crest sensor's gate capacitance couples onto it
+xsensebiasc VDD BIAS cap_cmim w=12u l=12u
+* well on its source, like the bias diode and the trough sensor
+xcrest SENSE BIAS RF RF sg13_lv_pmos w=1u l=1u
+xtrough SENSE TROUGH VDD VDD sg13_lv_pmos w=1u l=1u
+* 100 fF and 1 Mohm pass the carrier onto the trough sensor's gate and hold it at BIAS between bits
+xcouple RF TROUGH cap_cmim w=8u l=8u
+xcoupler TROUGH BIAS VSS rhigh w=0.5u l=300u
+
+* event threshold
+* a sink of four fingers of the bias sink's width takes 4 I_B, twice the sensors' rest current,
+* so only an event's excess reaches the SENSE diode; one sensor passes 4 I_B at about
+* 1.4 n*U_T of carrier
+xsubtract SENSE NB VSS VSS sg13_lv_nmos w=4u l=8u ng=4
+* minimum length, so that SENSE carries little gate capacitance and its diode lets go within
+* a few ns of the last event
+xevent SENSE SENSE VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* fire timer
+* events pull QUIET low through six times the SENSE diode against a PB copy of about 0.8 uA.
+* QUIET carries only device capacitance, so once events stop the small inverter fires the assist
+* some 10 ns later, longer than the gap between events near the threshold at fast
+xquietpull QUIET SENSE VSS VSS sg13_lv_nmos w=3u l=0.13u
+xquietup QUIET PB VDD VDD sg13_lv_pmos w=8u l=2u
+xquietn FIREB QUIET VSS VSS sg13_lv_nmos w=0.6u l=0.5u
+xquietp FIREB QUIET VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+
+* arming timer
+* events pull ARMB low through about half the SENSE diode against a PB copy of about 0.15 uA, so arming
+* needs larger events than holding QUIET. ARMB recharges some 80 ns after the carrier and ends
+* the assist, which never acts at rest
+xarmpull ARMB SENSE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xarmup ARMB PB VDD VDD sg13_lv_pmos w=1.5u l=2u
+xarmc ARMB VSS cap_cmim w=4u l=4u
+
+* assist sink, on only when armed and fired
+xarm ASSIST1 ARMB VS VDD sg13_lv_pmos w=4u l=0.13u
+xfire ASSIST2 FIREB ASSIST1 VDD sg13_lv_pmos w=4u l=0.13u
+* one wide finger, about 15 uA at tt, PTAT like the sinks
+xbound ASSIST2 NB VSS VSS sg13_lv_nmos w=40u l=2u
+
+.ends ferdet_release
