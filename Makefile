@@ -24,14 +24,14 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # the decoder's own report of each run follows sign-off's table
-frame: setup
+frame: setup layout
 	signoff sim $(CONFIG) frame --corner tt; status=$$?; \
 	for log in $(FRAME_RUNS)/*/post.log; do \
 		[ -f $$log ] && echo "$$(basename $$(dirname $$log)):" && sed 's/^/  /' $$log; \
 	done; exit $$status
 
-signoff:
-	signoff run $(CONFIG)
+signoff: layout
+	signoff run signoff/core.toml; status=$$?; signoff run $(CONFIG) || status=1; exit $$status
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -7,7 +7,7 @@ xfilterp INP INPF VSS rhigh w=0.5u l=8u
 xfiltern INN INNF VSS rhigh w=0.5u l=8u
 
 * input pair
-* 10 um2 each keeps the offset sigma near 1 mV; 200 nA/um holds them in weak inversion
+* 10 um2 each keeps the offset sigma near 1 mV; 250 nA/um holds them in weak inversion
 xinp X INPF TAIL VSS sg13_lv_nmos w=5u l=2u
 xinn D INNF TAIL VSS sg13_lv_nmos w=5u l=2u
 
@@ -18,16 +18,16 @@ xloadd D D VDD VDD sg13_lv_pmos w=4u l=2u
 xloadx X D VDD VDD sg13_lv_pmos w=4u l=2u
 
 * tail of ten 2 um fingers, the width of the detector's sinks, so that it copies NB in their
-* ratio (about 3 uA at tt); a single wide finger has a lower threshold and carries more than twice that
+* ratio (2.5 uA at tt); a single 20 um finger has a lower threshold and carries 7.4 uA
 xtail TAIL NB VSS VSS sg13_lv_nmos w=20u l=2u ng=10
 
 * falling-side hysteresis
-* while OUT is high a fifth of the tail is added to X, so VS must fall some 15 mV below VR
+* while OUT is high a fifth of the tail is added to X, so VS must fall some 20 mV below VR
 * before OUT falls; the rising trip, and with it the threshold, is left alone
 xhysteresis X OUT HYST VSS sg13_lv_nmos w=0.3u l=0.13u
 xhysteresiss HYST NB VSS VSS sg13_lv_nmos w=4u l=2u ng=2
 
-* second stage, PMOS common source with a sink of eight fingers (about 2.5 uA), which pulls Y
+* second stage, PMOS common source with a sink of eight fingers (about 2 uA), which pulls Y
 * down quickly against its wiring when COMP falls
 * at the load diode's current density, so Y sits near mid-rail at balance; short, so that X
 * carries little gate capacitance

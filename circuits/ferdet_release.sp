@@ -47,9 +47,9 @@ xquietn FIREB QUIET VSS VSS sg13_lv_nmos w=0.6u l=0.5u
 xquietp FIREB QUIET VDD VDD sg13_lv_pmos w=0.3u l=0.5u
 
 * arming timer
-* events pull ARMB low through about half the SENSE diode against a PB copy of about 0.15 uA, so arming
-* needs larger events than holding QUIET. ARMB recharges some 80 ns after the carrier and ends
-* the assist, which never acts at rest
+* events pull ARMB low through about half the SENSE diode against a PB copy of about 0.15 uA,
+* so arming needs larger events than holding QUIET. ARMB recharges within 100 to 200 ns after
+* the carrier and ends the assist, which never acts at rest
 xarmpull ARMB SENSE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xarmup ARMB PB VDD VDD sg13_lv_pmos w=1.5u l=2u
 xarmc ARMB VSS cap_cmim w=4u l=4u
@@ -57,7 +57,7 @@ xarmc ARMB VSS cap_cmim w=4u l=4u
 * assist sink, on only when armed and fired
 xarm ASSIST1 ARMB VS VDD sg13_lv_pmos w=4u l=0.13u
 xfire ASSIST2 FIREB ASSIST1 VDD sg13_lv_pmos w=4u l=0.13u
-* one wide finger, about 15 uA at tt, PTAT like the sinks
+* one wide finger, 20 uA at tt (operating point), PTAT like the sinks
 xbound ASSIST2 NB VSS VSS sg13_lv_nmos w=40u l=2u
 
 .ends ferdet_release

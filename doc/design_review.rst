@@ -148,7 +148,7 @@ final circuit unless the row says otherwise.
      - serious
      - The capacitor is gone. Equal rhigh resistors in front of the inputs and the input pair's
        gate capacitance take the sawtooth down, the second stage's gate is small, and the tail
-       is ten 2 um fingers (about 3 uA at tt).
+       is ten 2 um fingers (2.5 uA at tt), with a second-stage sink of eight.
      - release prints detector_*_ns and comparator_*_ns apart (slow, cut after a crest:
        25.5 ns to the crossing, 25.2 ns in the comparator).
    * - C5

@@ -37,7 +37,7 @@ current that the detector and release block draw from the tank at 600 mV is 8.1 
 Release assist
 --------------
 
-The assist is a sink of about 6 uA at tt (from NB, so PTAT like the detector's sinks) switched
+The assist is a sink of 20 uA at tt (from NB, so PTAT like the detector's sinks) switched
 onto VS once the carrier has been missing for longer than the gap between its events, and only
 after a carrier has armed it.
 
@@ -52,7 +52,7 @@ Two timing nodes follow. Events pull QUIET low through a six-fold mirror against
 about 0.8 uA, and once they stop QUIET recharges through its own device capacitance and a small
 inverter fires the assist. Events also pull ARMB low through a weaker mirror against a smaller PB
 copy, so arming needs a larger event than holding QUIET, and an armed assist cannot fire between
-the events of a steady carrier. ARMB recharges on 25 fF and ends the assist about 80 ns after
+the events of a steady carrier. ARMB recharges on 25 fF and ends the assist 100 to 200 ns after
 the carrier. The assist never acts at rest, because no event has armed it.
 
 Near the detection threshold an event spans about a third of a half-period, so the longest gap
@@ -63,11 +63,15 @@ Comparator
 ----------
 
 The first stage's averaging capacitor is removed. Both inputs pass through equal rhigh resistors
-(w=0.5u l=15u) into the input pair's gate capacitance, which takes the sawtooth down before the
-pair. A falling-side hysteresis (a fifth of the 2 uA tail switched onto the first stage's output
-while COMP is high) keeps COMP steady on the residue of the sawtooth, and leaves the rising trip,
-and with it the threshold, alone. The hysteresis stays well below the rest offset, so VS can
-reach the falling trip without the assist.
+(w=0.5u l=8u) into the input pair's gate capacitance, which takes the sawtooth down before the
+pair. A falling-side hysteresis (a fifth of the tail switched onto the first stage's output
+while COMP is high) keeps COMP steady on the residue of the sawtooth and leaves the rising trip,
+and with it the threshold, alone. It measures 20, 17 and 27 mV at tt, slow and fast on the drawn
+comparator (core configuration, comparator_hysteresis), well below the rest offset, so VS can
+reach the falling trip without the assist. The tail (ten 2 um fingers, 2.5 uA at tt) and the
+second stage's sink (eight fingers) are sized for the drawn cell's wiring. A single wide finger
+of the kit's NMOS has a lower threshold than the 2 um units of the bias mirrors and carries more
+than twice its share, so every NB copy in the comparator is built of 2 um fingers.
 
 Slow-corner budget
 ------------------
