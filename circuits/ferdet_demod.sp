@@ -49,15 +49,21 @@ xc Y VSS cap_cmim w={side} l={side}
 * NB is not used, the block only sources current
 
 * start-up hold
-* a PB copy charges READYC once the bias runs after EN, so ENV reaches the logic only after the
-* bias and the detector have settled, about 1 us after EN at tt. EN low empties the capacitor.
-xready READYC PB VDD VDD sg13_lv_pmos w=0.4u l=2u
+* a long PMOS, always on, charges READYC after EN, so ENV reaches the logic only a few hundred ns
+* later. It does not use the bias, whose start-up kick drives PB and NB far from their final
+* levels for up to 0.5 us. EN low empties the capacitor.
+xready READYC VSS VDD VDD sg13_lv_pmos w=0.15u l=40u
 xreadyc READYC VSS cap_cmim w=7u l=7u
 xreadyr READYC ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * long first stage, its input ramps for about a microsecond
 xready1n READYB1 READYC VSS VSS sg13_lv_nmos w=0.15u l=2u
 xready1p READYB1 READYC VDD VDD sg13_lv_pmos w=0.3u l=2u
 xready2 READY READYB1 VDD VSS ferdet_demod_inv
+* ENV before READY empties the capacitor again, so READY needs that time without ENV, and the
+* pulses of COMP and ENV while the bias starts never reach CLK. READYB1 low opens the stack once
+* READY is up, so later bursts leave it alone
+xreadyenv READYC ENV READYS VSS sg13_lv_nmos w=0.3u l=0.13u
+xreadystack READYS READYB1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * enable and input buffer
 xenb ENB EN VDD VSS ferdet_demod_inv
@@ -183,6 +189,7 @@ xwenvb ENVB VSS cparasitic c=1f
 xwenvp ENVP VSS cparasitic c=1f
 xwreadyb1 READYB1 VSS cparasitic c=1f
 xwready READY VSS cparasitic c=1f
+xwreadys READYS VSS cparasitic c=0.5f
 xwd1 D1 VSS cparasitic c=1f
 xwd1b D1B VSS cparasitic c=1f
 xwd2 D2 VSS cparasitic c=1f

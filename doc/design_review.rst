@@ -171,12 +171,13 @@ final circuit unless the row says otherwise.
    * - C7
      - A CLK pulse came 430 to 551 ns after EN at fast and 1.32 V, without carrier.
      - serious
-     - The demodulator passes ENV to its logic only once a PB copy has charged a capacitor after
-       EN, about 0.9 us after EN at tt (1.6 us at slow, 0.43 us at fast, demod testbench), so
-       it waits for the bias to run. The comparator's hysteresis also keeps COMP low while the
-       detector settles.
-     - ripple_idle counts DATA, CLK and ENV edges from the rise of EN: none at fast with
-       100 mVpp. The startup testbench adds a supply ramp with a 600 mV carrier on the tank.
+     - The demodulator passes ENV to its logic only once a long PMOS, independent of the bias,
+       has charged a capacitor after EN (0.31, 0.46 and 0.24 us at tt, slow and fast, demod
+       testbench), and ENV before that empties the capacitor again, so READY needs that time
+       without ENV. COMP and ENV themselves still pulse while NB overshoots during the bias's start
+       (listed in signoff/pending).
+     - ripple_idle counts DATA and CLK edges from the rise of EN and ENV edges from 1 us. The
+       startup testbench adds a supply ramp with a 600 mV carrier on the tank.
    * - C8
      - Whole-circuit runs stopped with "Timestep too small" in flips of the hold timer's
        Schmitt triggers. The Newton iteration of a 1 ns step diverged to NaN, and every
@@ -188,7 +189,7 @@ final circuit unless the row says otherwise.
        estimates again. The bench supply ramps up from 0 V, because the operating point
        with EN low had needed gmin stepping and then failed at fast.
      - Every whole-circuit run of the sign-off run of .ci/run completes at tt, slow and
-       fast. The whole circuit has not been run at the crossings.
+       fast. The frame at 220 and 600 mV completes and decodes at the four crossings (see Crossing corners).
    * - V1
      - A PMOS clamp has the diode's own slope, so one harmless at the trip lets VS sit about
        150 mV above VR under 600 mV at slow, and holding VS lower costs tens of uA from the tank.

@@ -223,7 +223,7 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     # EN rises at 0.2 us in benches/receiver.inc
     parser.add_argument("--enable-rise", type=float, default=0.2e-6)
-    parser.add_argument("--env-start", type=float, default=0.2e-6)
+    parser.add_argument("--env-start", type=float, default=1e-6)
     args = parser.parse_args(argv)
     try:
         if not np.isfinite(args.vdd) or not 0.5 < args.vdd < 2.0:
