@@ -158,10 +158,17 @@ row. No run stopped.
    * - demod
      - ENV passed to the logic after EN (us)
      - 
-     - 1.86
-     - 0.36
-     - 0.79
-     - 0.83
+     - 0.31
+     - 0.31
+     - 0.39
+     - 0.29
+   * - demod
+     - shortest DATA setup and hold against CLK (ns)
+     - 
+     - 199.7, 200.3
+     - 199.7, 200.3
+     - 199.5, 200.5
+     - 199.8, 200.2
    * - frame
      - bits decoded, 220 and 600 mV
      - at least 32
@@ -191,16 +198,12 @@ row. No run stopped.
      - 222.5, 157.3
      - 268.3, 196.8
 
-The demodulator testbench also prints DATA setup and hold against CLK. At ss_cold_high,
-ss_passives_fast and ff_passives_slow its setup figure for bit 3 reads −650 ns, because DATA
-has no edge in that bit and the measure pairs the next DATA edge with an earlier CLK rise. The
-other ten edges give at least 199.5 ns of setup and 200.2 ns of hold at every crossing.
-
 Runs
 ----
 
 The figures come from one run of each testbench at each crossing on 2026-12-22, made on the
-circuits and layout of commit b8507f4, with
+circuits and layout of commit b8507f4, except the demodulator testbench, which was run again on
+commit 24259e4 after the demodulator's start-up hold changed. The commands were
 
 ::
 
@@ -208,4 +211,6 @@ circuits and layout of commit b8507f4, with
 
 for BENCH in hold, release, threshold (with ``--samples 0``), startup, demod and frame, and
 CROSSING in ss_cold_high, ff_hot_low, ss_passives_fast and ff_passives_slow, four at a time.
+The frames at the crossings ran with the earlier start-up hold, which does not act once the
+bias has settled.
 ``make crossings`` makes the same runs one after another into ``build/crossings/``.

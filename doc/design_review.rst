@@ -132,7 +132,8 @@ final circuit unless the row says otherwise.
      - The testbench prints a release only when COMP stayed high over the last 200 ns of
        carrier, times the last fall, and cuts two carriers, one at an upward zero crossing and
        one right after a crest. The row takes the longer.
-     - release at every corner: 32.7, 50.7 and 22.0 ns at tt, slow and fast.
+     - release at every corner: 34.1, 54.3 and 20.9 ns at tt, slow and fast, on the extracted
+       core in the sign-off run.
    * - C3
      - The first clamp's level was Vtp − Vtn, so it sat 47 mV above VR at fast and moved the
        fast threshold.
@@ -150,7 +151,7 @@ final circuit unless the row says otherwise.
        gate capacitance take the sawtooth down, the second stage's gate is small, and the tail
        is ten 2 um fingers (2.5 uA at tt), with a second-stage sink of eight.
      - release prints detector_*_ns and comparator_*_ns apart (slow, cut after a crest:
-       25.5 ns to the crossing, 25.2 ns in the comparator).
+       27.2 ns to the crossing, 27.1 ns in the comparator, extracted core).
    * - C5
      - No hysteresis: leading edges double-pulsed at fast and at ff, 70 C, 1.08 V.
      - serious
@@ -205,7 +206,7 @@ final circuit unless the row says otherwise.
      - Events are sensed on both half-waves by sensors biased like the replica, so near the
        threshold the gap between events is about 4 ns and at 600 mV less. The fire timer waits
        for that gap (about 8 ns at fast and 15 ns at slow), not for a period.
-     - release at slow, cut right after a crest and at the bench's phase (50.7 and 47.5 ns).
+     - release at slow, cut right after a crest and at the bench's phase (54.3 and 48.2 ns).
    * - V3
      - Averaging inside the comparator leaves a residue of the sawtooth, and a centred
        hysteresis raises the fast threshold.
@@ -238,7 +239,7 @@ Review of the release design note
        put the slow release at 64.5 ns.
      - serious
      - The fire timer is current-charged from PB and waits only for the gap between events.
-     - release at slow: 50.7 ns.
+     - release at slow: 54.3 ns.
    * - W2
      - The trough sensor, an NMOS with body effect, was far weaker than the crest sensor, so
        between their onsets only crests fired and the trigger fired every period.
@@ -266,13 +267,12 @@ Review of the release design note
      - Without an assist at 220 mV the slow release would take about 108 ns.
      - serious
      - The replica-biased sensors arm the assist at 220 mV.
-     - release at slow and 220 mV: 46.0 ns (before the comparator's current was set; not rerun
-       since).
+     - release at slow and 220 mV: 53.8 ns (single run on the extracted core).
    * - W6
      - Carriers from 250 to 500 mV at slow were left without an assist.
      - serious
      - As W5.
-     - release at slow, 400 mV: 55.3 ns with the first replica-biased sensors (not rerun since).
+     - release at slow, 400 mV: 54.0 ns (single run on the extracted core).
    * - W7
      - The clamp and the sensors draw more from the tank at 600 mV than the note said.
      - moderate

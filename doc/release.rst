@@ -76,6 +76,9 @@ than twice its share, so every NB copy in the comparator is built of 2 um finger
 Slow-corner budget
 ------------------
 
+Figures from the release testbench at slow on the extracted detector and comparator (the
+sign-off run of .ci/run):
+
 .. list-table::
    :header-rows: 1
 
@@ -83,17 +86,20 @@ Slow-corner budget
      - Cut right after a crest
      - Bench phase
    * - Detector: cut to VS below VR (fire delay and pull-down)
-     - 22.7
-     - 19.4
+     - 27.2
+     - 23.3
    * - Comparator: VS below VR to COMP at VDD/2 (filter, hysteresis, two stages)
-     - 23.8
-     - 22.8
+     - 27.1
+     - 24.9
    * - Release
-     - 46.5
-     - 42.2
+     - 54.3
+     - 48.2
 
-The same testbench gives 46.0 ns at slow and 220 mV, 32.3 ns at tt and 24.9 ns at fast under
-600 mV, and 20.9 ns at fast under 220 mV.
+The same testbench gives 34.1 ns at tt and 20.9 ns at fast under 600 mV, and at slow 53.8 ns
+under 220 mV and 54.0 ns under 400 mV (single runs with signoff sim). The margin at slow is
+about 6 ns. The relation that binds it is the comparator's delay against its current: the
+drawn cell's wiring added 13.6 ns at slow before the second stage and filters were resized
+(failure note "Comparator slower once drawn").
 
 Review and what changed after it
 --------------------------------

@@ -10,15 +10,21 @@ Its detector is a replica envelope detector. A second PMOS-diode detector sits o
 the same bias current with a diode five times wider, so rail ripple is common mode and a fixed
 offset of n·U_T·ln 5 lies between the comparator inputs. With n = 1.25 for the diode's half
 unit (``make tables``) that is 52 mV at 27 C. The carrier trips the comparator near four times
-n·U_T in peak amplitude.
+n·U_T in peak amplitude. After the carrier stops, a release assist pulls the signal node below
+the replica, so a pulse ends within tens of ns at every amplitude (design note "Release after
+carrier loss).
 
 ```
- VDD ──┬──────────────────────────────────────────────┐
- coil  │ tank and harvester (off chip)                 │
- RF ───┴──[signal PMOS diode, 2 half units]── VS ─┐    │
- VDD ─────[replica PMOS diode, 10 half units]─ VR ─┴─ comparator ── COMP ── hold timer ── ENV ── demodulator ── DATA, CLK
-           (equal sinks, clamp, release assist)          (two-stage)          (two R·C timers,     (C1:C2 = 55:45,
-                                                                               Schmitt triggers)     latch, register)
+ RF ──[signal PMOS diode, 2 half units]──── VS ──┬──────────┐
+ VDD ─[replica PMOS diode, 10 half units]── VR ──┼────────┐ │
+                                                 │        │ │
+      clamp, carrier-event sensors, assist ──────┘    comparator (filtered inputs,
+                                                      falling-side hysteresis)
+                                                          │ COMP
+      hold timer (two R·C timers, Schmitt triggers) ──────┘
+          │ ENV
+      demodulator (C1:C2 = 52:48, latch, register) ── DATA, CLK
+
  EN, TRIM[1:0] ── PTAT bias with start-up ── NB, PB to every block
 ```
 
@@ -35,60 +41,73 @@ n·U_T in peak amplitude.
 
 A frame starts with a two-bit preamble and ends with two trailer bits, because a bit is decided
 only at the next carrier rising edge. EN must rise at least the start-up time before the
-preamble.
+preamble. The demodulator passes ENV to its logic only once ENV has stayed low for 0.31 us
+after EN (0.46 us at slow, 0.24 us at fast), so no CLK edge comes while the bias and the
+detector settle. A carrier in that time delays the first CLK edge.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), in the sign-off run of
-`.ci/run` on a clean clone (`signoff run signoff/ferdet.toml`, 1091 s wall and 7684 s of CPU
-on 8 cores, SIGNOFF OPEN). Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs)
-and fast (ff, 1.32 V, 70 C, passives bcs). Every run of every testbench completes at every
-corner. The rows that miss are listed with their causes in `signoff/pending`.
+Figures from the sign-off run of `.ci/run` on a clean clone of commit 24259e4 (`signoff run
+signoff/ferdet.toml`, 1778 s wall and 12166 s user CPU on 8 cores, SIGNOFF FAIL). The detector
+and comparator are simulated as their extracted layouts, the other blocks as schematics. Corners
+are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives
+bcs).
 
 | Row of the specification | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| frame decoded, 220 mV (bits) | 32 | 32 | 32 | 32 | met |
-| frame decoded, 600 mV (bits) | 32 | 32 | 32 | 0 | missed at fast |
+| frame decoded, 220 and 600 mV (bits) | 32 | 32, 32 | 32, 32 | 32, 32 | met |
 | no output edge, 100 mVpp ripple (edges) | 0 | 0 | 0 | 0 | met |
 | no output edge, 200 mVpp ripple, stretch (edges) | 0 | 0 | 0 | 0 | met |
 | frame under 100 mVpp ripple, 220 mV (bits) | 32 | 32 | 32 | 32 | met |
-| carrier-peak threshold (mV) | 70 to 170 | 126.1 | 119.6 | 158.9 | met |
-| threshold, mean ± 3 sigma of 30 seeds (mV) | 70 to 170 | 112.8 to 139.4 | 108.1 to 134.2 | 107.6 to 209.4 | missed at fast |
-| pulse-width frame, 220 mV (bits) | 32 | 32 | 32 | 32 | met |
-| pulse-width frame, 600 mV (bits) | 32 | 32 | 32 | 0 | missed at fast |
-| hold timer, 40 ns glitches passed (edges) | 0 | 0 | 0 | 0 | met |
+| carrier-peak threshold (mV) | 70 to 170 | 116.3 | 99.9 | 137.6 | met |
+| threshold, mean ± 3 sigma of 30 seeds (mV) | 70 to 170 | 109.2 to 126.5 | 92.3 to 109.8 | 127.3 to 150.3 | met |
+| pulse-width frame, 220 and 600 mV (bits) | 32 | 32, 32 | 32, 32 | 32, stopped | stopped at fast 600 mV |
+| hold timer, 40 ns glitches passed | 0 | 0 | 0 | 0 | met |
 | hold timer, 120 ns pulses lost | 0 | 0 | 0 | 0 | met |
-| release from a 600 mV carrier (ns) | at most 60 | 42.3 | 96.0 | 10.6 | missed at slow |
-| supply current, 220 and 600 mV (uA) | at most 25 | 7.55, 13.29 | | | met |
-| bias settling after power-up and EN (us) | at most 10 | 0.93 | 1.91 | 0.57 | met |
+| release from a 600 mV carrier (ns) | at most 60 | 34.1 | 54.3 | 20.9 | met |
+| supply current, 220 and 600 mV, extracted core (uA) | at most 25 | 9.22, 13.84 | | | met |
+| bias settling after power-up, EN and a carrier on the ramp (us) | at most 10 | 1.64 | 2.88 | 1.04 | met |
 | model against transistor threshold | 10 mV | | | | not built |
 
-At fast with a 600 mV carrier COMP toggles at the carrier through every burst and ENV never
-rises, so no bit is received there. The fast release figure is the phase of that toggling,
-not a release.
+The pulse-width run at fast and 600 mV stopped in ngspice at 24.04 us ('Timestep too small',
+node sup2, which is only the first free node). The same run completed in the sign-off run of the
+previous commit b8507f4 (32 of 32 bits), whose only circuit difference is the demodulator's
+start-up hold. Its node and cause are not yet found (listed in signoff/pending). The other
+figures of that earlier run: ripple_idle failed there (3 to 7 edges after EN, since mended).
 
-Further figures of the same run, for the datasheet:
+Over 30 seeds at tt (schematic, signoff sim threshold) the threshold's sigma is 4.06 mV. Four
+times the area of the comparator's input pair (w=10u l=4u) gives 3.67 mV, and four times the area
+of the detector's four sinks (w=4u l=4u) 3.55 mV, so the input pair and the sinks each set about
+a quarter to a third of the variance (each sigma is known to about 13 % from 30 samples), and the
+rest comes from the devices left unchanged (diode units, clamp, sensors). The sink run also moved
+the nominal threshold by 8 mV, because the kit's NMOS threshold depends on finger width.
 
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| VR − VS at rest (mV) | 53.5 | 46.8 | 66.4 |
-| VS − VR with a 600 mV carrier (mV) | 138 | 192 | 47 |
-| extra supply current while a 600 mV carrier is on (uA) | 3.2 | 2.5 | 7.5 |
-| peak forward bias of the signal diode's junctions at 600 mV (mV) | 156 | 152 | 138 |
-| hold timer rejection edge, either polarity, in 5 ns steps (ns) | 75 | 100 | 50 |
-| hold timer edge delays, rise and fall (ns) | 72.7, 73.8 | 101.5, 102.8 | 49.9, 51.0 |
-| hold timer current (uA) | 2.10 | 1.38 | 3.04 |
-| bias block current (uA) | 0.40 | 0.25 | 0.74 |
-| frame at 220 mV: shortest ENV high, ENV low, DATA hold, DATA setup (ns) | 164, 330, 165, 330 | 208, 241, 208, 241 | 148, 347, 148, 349 |
+## Drawn core
 
-The supply current with EN high and no carrier is 4.43 uA at tt (current testbench). The
-carrier peak that the channel delivers for a 220 mV setting measures 214.2 mV at RF at tt,
-because the macro detunes the tank slightly. The demodulator's own testbench, which no row
-uses and sign-off therefore does not run, decodes all 19 bits of its sequence of extreme
-pulse widths at tt, slow and fast (`signoff sim signoff/ferdet.toml demod --corner CORNER`,
-run by hand on this release). The hold testbench at the ff, 70 C, 1.08 V crossing, run by hand
-(`signoff sim signoff/ferdet.toml hold --corner fast --at vdd=1.08`), rejects every 40 ns
-glitch and passes every 120 ns pulse, with a rejection edge of 50 ns.
+The detector pair and the comparator are drawn by `layout/ferdet_core.py` (gdstk, with device
+geometry from the PDK's KLayout PCells) and signed off in `signoff/core.toml`: DRC with no
+error, LVS matched, capacitance-only extraction, and one row on each cell alone at tt, slow and
+fast. The whole-circuit testbenches of `signoff/ferdet.toml` simulate these two extracted cells
+with every other block as its schematic.
+
+| Cell | Area (um²) | Wiring (fF) |
+|---|---|---|
+| ferdet_detector | 1888.6 | 75.8 |
+| ferdet_comparator | 595.3 | 56.1 |
+
+The areas are CELL.area_um2 of the sign-off run of `signoff/core.toml` in .ci/run, and the
+wiring is the extracted capacitance of each cell (CELL.wiring_fF). The pictures are written from
+the GDS by `layout/snapshot.py`.
+
+![ferdet_detector](doc/layout_detector.png)
+
+![ferdet_comparator](doc/layout_comparator.png)
+
+The detector's twelve diode half units stand in one row, R R R S R R R R S R R R (S signal,
+R replica), with a shorted dummy at each end and the signal units in wells of their own. The
+four sinks are placed S R R S under them and the two node capacitors side by side. The
+comparator's input pair and mirror loads are each drawn A B B A, and its two input filters as
+mirror images.
 
 ## Using it
 
@@ -98,6 +117,8 @@ The project needs these tools, which the chip machine image carries:
   figure against the specification. Only a run whose last line is `SIGNOFF PASS` is signed
   off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 - ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT` (OSDI models, loaded by `signoff`).
+- KLayout, with its Python module in `$PYTHON_EXE`, and gdstk, which `make layout` installs with
+  pip when it is missing.
 - Python 3 with NumPy and pytest, which `make test` and `make frame` install with pip when they
   are missing.
 
@@ -108,9 +129,12 @@ make frame     # the 32-bit frame at the typical corner: decoded word, sent word
 make test      # the tests of the project's own measurement code
 ```
 
-`make tables` sweeps the kit's lv devices into gm/ID tables and the PMOS diode's slope factor
-(build/sizing). `make cases` and `make channel` rewrite the generated testbench inputs, which
-are committed. `make signoff` runs the whole sign-off, as CI does.
+`make frame` draws the core first, because the frame simulates the extracted detector and
+comparator. `make layout` writes the GDS of the drawn cells to build/gds. `make tables` sweeps
+the kit's lv devices into gm/ID tables and the PMOS diode's slope factor (build/sizing). `make
+cases` and `make channel` rewrite the generated testbench inputs, which are committed. `make
+signoff` runs both sign-off configurations, as CI does, and `make crossings` runs each block's
+testbench and the whole frame at the four crossing corners (see Crossing corners).
 
 ## How the figures stay honest
 
@@ -120,16 +144,20 @@ The leaf cells in `circuits/` hold only sg13_lv MOS, rhigh, cap_cmim and the kit
 wire loads, and no testbench places an ideal element in or between them. The figures of the
 whole-circuit testbenches are read by `tools/decode.py` from the waves of the same run, and a
 figure that counts absent events (false_edges) is printed only when that run also decoded a
-carrier burst.
+carrier burst. Two planted faults check that the sign-off catches slips: the hold timer with
+one timing resistor at half its length (must fail hold_reject) and the detector row drawn with
+one signal unit lost (must fail LVS).
 
-## Layout
+## Layout of the project
 
 ```
 circuits/     one subcircuit per block, and the top cell ferdet
+layout/       the drawing script of the detector pair and comparator
 benches/      testbench decks, the shared reader and tank model (channel.inc, from channel.py)
 sizing/       gm/ID and slope-factor sweeps of the kit's devices
-tests/cases/  frames written by make_frames.py
+tests/        tests of the measurement code, frames written by make_frames.py, planted faults
 tools/        the decoder of DATA and CLK used by the frame testbenches
-signoff/      the sign-off configuration, the locked limits and the pending list
-doc/          design review and notes on design failures
+signoff/      the sign-off configurations, the locked limits and the pending list
+crossings/    the configuration of the crossing corners, run by hand
+doc/          design note on the release, design review, crossings, notes on design failures
 ```
