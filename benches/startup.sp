@@ -115,9 +115,9 @@ berr_en err_en 0 v = time < enable_rise ? 1 : max(ratio_error(i(v.xen.vcopy_n), 
 
 * forward bias of the signal diode's junctions while the carrier rides on the ramp: source and
 * drain to the switched well, and the well to the substrate
-.meas tran car_source_forward_v max par('v(rf_car) - v(xdet_car.well)') from=0 to=30u
-.meas tran car_drain_forward_v max par('v(vs_car) - v(xdet_car.well)') from=0 to=30u
-.meas tran car_well_forward_v max par('-v(xdet_car.well)') from=0 to=30u
+.meas tran car_source_forward_v max par('v(rf_car) - v(xdet_car.well)') from=0 to={carrier_end}
+.meas tran car_drain_forward_v max par('v(vs_car) - v(xdet_car.well)') from=0 to={carrier_end}
+.meas tran car_well_forward_v max par('-v(xdet_car.well)') from=0 to={carrier_end}
 .meas tran carrier_junction_forward_mv param='1e3*max(car_well_forward_v, max(car_source_forward_v, car_drain_forward_v))'
 
 .end

@@ -55,7 +55,7 @@ xc Y VSS cap_cmim w={side} l={side}
 xready READYC VSS VDD VDD sg13_lv_pmos w=0.15u l=40u
 xreadyc READYC VSS cap_cmim w=7u l=7u
 xreadyr READYC ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-* long first stage, its input ramps for about a microsecond
+* long first stage, its input ramps for a few hundred ns
 xready1n READYB1 READYC VSS VSS sg13_lv_nmos w=0.15u l=2u
 xready1p READYB1 READYC VDD VDD sg13_lv_pmos w=0.3u l=2u
 xready2 READY READYB1 VDD VSS ferdet_demod_inv
@@ -102,9 +102,9 @@ xsw1 V1 S1B SRC VDD sg13_lv_pmos w=0.5u l=0.13u
 * same as the C1 switch so the injected charge matches
 xsw2 V2 S2B SRC VDD sg13_lv_pmos w=0.5u l=0.13u
 
-* c1 and c2, 12 and 11 equal units for a 52:48 decision, the middle of the read shares that the
-* pulse-width testbench measured over corners and carriers (61.7 % lowest for a '1', 41.5 %
-* highest for a '0')
+* c1 and c2, 12 and 11 equal units for a 52:48 decision, within 1 % of the middle of the read
+* shares that the pulse-width testbench measured over corners and carriers in the sign-off run
+* (61.9 % lowest for a '1', 44.6 % highest for a '0')
 * unit of about 22 fF, perimeter included, so the ratio holds over the cap corner
 xc1u0 V1 VSS cap_cmim w=3.8u l=3.8u
 xc1u1 V1 VSS cap_cmim w=3.8u l=3.8u

@@ -40,7 +40,7 @@ xevent SENSE SENSE VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * fire timer
 * events pull QUIET low through six times the SENSE diode against a PB copy of about 0.8 uA.
 * QUIET carries only device capacitance, so once events stop the small inverter fires the assist
-* some 10 ns later, longer than the gap between events near the threshold at fast
+* some 10 ns (fast) to 20 ns (slow) later, longer than the gap between events near the threshold
 xquietpull QUIET SENSE VSS VSS sg13_lv_nmos w=3u l=0.13u
 xquietup QUIET PB VDD VDD sg13_lv_pmos w=8u l=2u
 xquietn FIREB QUIET VSS VSS sg13_lv_nmos w=0.6u l=0.5u
