@@ -8,8 +8,9 @@ revised plan found V1 to V4. The design note on the release (Release after carri
 reviewed before it was built by one reviewer who had no part in it and got only the
 specification and the note, and its findings are W1 to W13 in the second table. The last column
 names the testbench or run that covers each case, and says where the cover is still missing.
-Figures come from the schematic, from single runs of the named testbench with signoff sim on the
-final circuit unless the row says otherwise.
+Figures come from the sign-off run of .ci/run on commit 24259e4, with the detector and
+comparator as extracted layouts and the other blocks as schematics, unless the row names a
+single run with signoff sim.
 
 .. list-table::
    :header-rows: 1
@@ -141,8 +142,9 @@ final circuit unless the row says otherwise.
      - The clamp's gate is set by a PMOS diode below a copy of VR made of a replica half unit at
        a tenth of the replica's current, so its current is exponential in VS − VR with the
        diodes' own slope and about 10 nA at the trip.
-     - release prints clamp_mv (246, 270 and 214 mV at tt, slow and fast) and tank_ua;
-       threshold (114.7, 98.2 and 119.6 mV) and threshold_mismatch at every corner.
+     - release prints clamp_mv and tank_ua. threshold gives 116.3, 99.9 and 137.6 mV at tt,
+       slow and fast, and threshold_mismatch (mean ± 3 sigma of 30 seeds) 109.2 to 126.5,
+       92.3 to 109.8 and 127.3 to 150.3 mV.
    * - C4
      - The 300 fF averaging capacitor on the comparator's first stage, slewed by about 0.7 uA,
        set most of the release and attack delays.
@@ -165,9 +167,11 @@ final circuit unless the row says otherwise.
      - The decision at 55 % sat at the edge of the read window.
      - serious
      - Attack and release now both take tens of ns. pulse_width prints the share of the bit that
-       each extreme pulse reads and its margin. Over tt, slow and fast at 220 and 600 mV the
-       lowest share of a 65 % '1' was 61.7 % (fast, 220 mV) and the highest of a 35 % '0' was
-       41.5 % (slow, 600 mV), so C1:C2 is 12:11 (52.2 %).
+       each extreme pulse reads and its margin. Single schematic runs over tt, slow and fast at
+       220 and 600 mV put the middle of the window at 51.6 %, so C1:C2 is 12:11 (52.2 %). In the
+       sign-off run of b8507f4 (extracted core) the lowest share of a 65 % '1' was 61.9 % (fast,
+       220 mV) and the highest of a 35 % '0' 44.6 % (slow, 600 mV), a middle of 53.2 % and
+       margins of 9.7 % and 7.6 %. The decision was not moved again.
      - pulse_width at every corner and both carriers prints share_*_pct and margin_*_pct.
    * - C7
      - A CLK pulse came 430 to 551 ns after EN at fast and 1.32 V, without carrier.
@@ -197,8 +201,8 @@ final circuit unless the row says otherwise.
      - serious
      - The release is carried by the assist, from wherever the clamp leaves VS. The clamp only
        bounds the junction bias and the diode's current, and its tank current is counted.
-     - release prints clamp_mv, tank_ua (8.1 uA at tt) and junction_forward_mv. current at tt
-       gives 8.4 uA at 220 mV and 12.8 uA at 600 mV.
+     - release prints clamp_mv, tank_ua and junction_forward_mv. current at tt gives 9.22 uA
+       at 220 mV and 13.84 uA at 600 mV on the extracted core.
    * - V2
      - A missing-crest trigger with one absolute time constant must wait more than a carrier
        period at fast, so 36 to 49 ns at slow.
@@ -277,7 +281,7 @@ Review of the release design note
      - The clamp and the sensors draw more from the tank at 600 mV than the note said.
      - moderate
      - Counted in the supply current.
-     - release prints tank_ua; current at tt and 600 mV gives 12.8 uA.
+     - release prints tank_ua; current at tt and 600 mV gives 13.84 uA.
    * - W8
      - Without averaging, the comparator's rising trip follows the sawtooth's peak and the
        threshold smears.

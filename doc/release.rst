@@ -14,7 +14,8 @@ Why the sink alone cannot release
 Between crests VS falls at the sink slew r = I_S/C_S, and the sawtooth that this leaves on VS is
 s = r·T, with T = 25 ns. The threshold at the fast corner bounds s, so r at slow is about 1.1 to
 1.65 mV/ns. Under a large carrier VS settles well above VR (245 mV at tt, 270 mV at slow and
-215 mV at fast under 600 mV), and it is already 90 mV above VR at slow under 220 mV. From there
+215 mV at fast under 600 mV, and 90 mV at slow under 220 mV, single release testbench runs on the
+schematic). From there
 the sink needs over 100 ns to reach VR, so the release is carried by a mechanism that acts only
 after the carrier has gone.
 
@@ -32,7 +33,8 @@ clamp PMOS, whose source is VS. The clamp then carries
 which is about 10 nA at VS = VR, two percent of the sink, so the trip is not moved. At 600 mV
 the diode's crests are in strong inversion, so the clamp balances 215 to 270 mV above VR. The
 current that the detector and release block draw from the tank at 600 mV is 8.1 uA at tt
-(release testbench, tank_ua), and it is counted in the supply current.
+(release testbench, tank_ua, single run on the schematic), and it is counted in the supply
+current.
 
 Release assist
 --------------
@@ -77,7 +79,7 @@ Slow-corner budget
 ------------------
 
 Figures from the release testbench at slow on the extracted detector and comparator (the
-sign-off run of .ci/run):
+sign-off run of .ci/run on commit 24259e4):
 
 .. list-table::
    :header-rows: 1
