@@ -69,7 +69,7 @@ bcs).
 | bias settling after power-up, EN and a carrier on the ramp (us) | at most 10 | 1.64 | 2.88 | 1.04 | met |
 | model against transistor threshold | 10 mV | | | | not built |
 
-The pulse-width run at fast and 600 mV stopped in ngspice at 24.04 us ('Timestep too small',
+The pulse-width run at fast and 600 mV stopped in ngspice at 24.04 us (mended by the reordered start-up hold, see doc/failures/start-up-hold-nan.rst; 32 of 32 bits in a single run, not yet in a sign-off run) ('Timestep too small',
 node sup2, which is only the first free node). The same run completed in the sign-off run of the
 previous commit b8507f4 (32 of 32 bits), whose only circuit difference is the demodulator's
 start-up hold. Its node and cause are not yet found (listed in signoff/pending). The other
