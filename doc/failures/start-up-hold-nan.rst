@@ -30,4 +30,7 @@ the solver was not found.
 Fix: the stack is reordered. The device that ENV switches now sits next to VSS, so every burst
 pulls READYS to VSS, and READYB1's device next to READYC keeps ENV's gate edges off the
 timing capacitor. The logic is unchanged: READYC is reset only while ENV is high and READY is
-low. The result of the reordered stack is given in the design review's row on this stop.
+low. Single runs on commit b7becb0 (signoff sim, schematic with the detector and comparator
+extracted): pulse_width at fast and 600 mV decoded 32 of 32 bits with one COMP rise per burst,
+and the demod testbench at fast gave READY 0.243 us after EN and 19 of 19 bits. The other
+corners and carriers were not rerun on this commit outside the sign-off run.

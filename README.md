@@ -69,11 +69,16 @@ bcs).
 | bias settling after power-up, EN and a carrier on the ramp (us) | at most 10 | 1.64 | 2.88 | 1.04 | met |
 | model against transistor threshold | 10 mV | | | | not built |
 
-The pulse-width run at fast and 600 mV stopped in ngspice at 24.04 us (mended by the reordered start-up hold, see doc/failures/start-up-hold-nan.rst; 32 of 32 bits in a single run, not yet in a sign-off run) ('Timestep too small',
-node sup2, which is only the first free node). The same run completed in the sign-off run of the
-previous commit b8507f4 (32 of 32 bits), whose only circuit difference is the demodulator's
-start-up hold. Its node and cause are not yet found (listed in signoff/pending). The other
-figures of that earlier run: ripple_idle failed there (3 to 7 edges after EN, since mended).
+In the sign-off run of commit 24259e4 the pulse-width run at fast and 600 mV stopped in ngspice
+at 24.04 us ('Timestep too small'). The same run completed in the sign-off run of commit b8507f4
+(32 of 32 bits), whose only circuit difference is the demodulator's start-up hold. A saved run
+put the stop on a NaN solution at the comparator's first edge of a burst, with the node between
+the start-up hold's two stacked devices left floating; the device that returns the NaN was not
+found (failure note "Pulse-width run stopped on a NaN solution"). With the stack reordered, a
+single run of the schematic, with the detector and comparator extracted (signoff sim, fast,
+carrier_mv=600, commit b7becb0), decoded 32 of 32 bits. The row stays in signoff/pending until a
+sign-off run meets it. The earlier b8507f4 run also failed ripple_idle (3 to 7 edges after EN),
+which has since been mended.
 
 Over 30 seeds at tt (schematic, signoff sim threshold) the threshold's sigma is 4.06 mV. Four
 times the area of the comparator's input pair (w=10u l=4u) gives 3.67 mV, and four times the area
