@@ -61,12 +61,9 @@ xready1p READYB1 READYC VDD VDD sg13_lv_pmos w=0.3u l=2u
 xready2 READY READYB1 VDD VSS ferdet_demod_inv
 * ENV before READY empties the capacitor again, so READY needs that time without ENV, and the
 * pulses of COMP and ENV while the bias starts never reach CLK. READYB1 low opens the stack once
-* READY is up, so later bursts leave it alone. The device that ENV switches sits next to VSS:
-* every burst then pulls READYS to VSS, where with ENV on top it charged READYS to about 0.77 V
-* and left it floating between two off devices, and the pulse_width run at fast and 600 mV
-* stopped on a NaN solution at a comparator edge (see the failure note on the start-up hold)
-xreadystack READYC READYB1 READYS VSS sg13_lv_nmos w=0.3u l=0.13u
-xreadyenv READYS ENV VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* READY is up, so later bursts leave it alone
+xreadyenv READYC ENV READYS VSS sg13_lv_nmos w=0.3u l=0.13u
+xreadystack READYS READYB1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * enable and input buffer
 xenb ENB EN VDD VSS ferdet_demod_inv

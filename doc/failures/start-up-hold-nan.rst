@@ -27,10 +27,12 @@ Cause, as far as it was found: the NaN arises in the whole circuit at that compa
 appears only with the stack that leaves READYS charged and floating. How the two interact in
 the solver was not found.
 
-Fix: the stack is reordered. The device that ENV switches now sits next to VSS, so every burst
-pulls READYS to VSS, and READYB1's device next to READYC keeps ENV's gate edges off the
-timing capacitor. The logic is unchanged: READYC is reset only while ENV is high and READY is
-low. Single runs on commit b7becb0 (signoff sim, schematic with the detector and comparator
-extracted): pulse_width at fast and 600 mV decoded 32 of 32 bits with one COMP rise per burst,
-and the demod testbench at fast gave READY 0.243 us after EN and 19 of 19 bits. The other
-corners and carriers were not rerun on this commit outside the sign-off run.
+Attempt, not kept: the stack was reordered so that the device that ENV switches sat next to VSS
+and every burst pulled READYS to VSS (commit b7becb0). A single run of pulse_width at fast and
+600 mV (signoff sim, schematic with the detector and comparator extracted) then decoded 32 of 32
+bits, and the demod testbench at fast gave READY 0.243 us after EN and 19 of 19 bits. But the
+sign-off run of .ci/run on b7becb0 ended SIGNOFF FAIL: every whole-circuit run at slow (decode,
+ripple_idle, ripple_frame, pulse_width) stopped with 'Timestep too small' at 0.988 us, before any
+carrier, during the start-up hold. The reorder was reverted, so the circuit is that of commit
+5848885 again and the fast, 600 mV pulse_width stop stands. The slow stops were not read from a
+saved run. No mend is found yet.

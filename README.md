@@ -74,10 +74,9 @@ at 24.04 us ('Timestep too small'). The same run completed in the sign-off run o
 (32 of 32 bits), whose only circuit difference is the demodulator's start-up hold. A saved run
 put the stop on a NaN solution at the comparator's first edge of a burst, with the node between
 the start-up hold's two stacked devices left floating; the device that returns the NaN was not
-found (failure note "Pulse-width run stopped on a NaN solution"). With the stack reordered, a
-single run of the schematic, with the detector and comparator extracted (signoff sim, fast,
-carrier_mv=600, commit b7becb0), decoded 32 of 32 bits. The row stays in signoff/pending until a
-sign-off run meets it. The earlier b8507f4 run also failed ripple_idle (3 to 7 edges after EN),
+found (failure note "Pulse-width run stopped on a NaN solution"). A reordered stack let that run decode 32 of 32 bits in a single run
+(commit b7becb0), but its sign-off run stopped every whole-circuit run at slow at 0.988 us, so it
+was reverted. The row stays in signoff/pending. The earlier b8507f4 run also failed ripple_idle (3 to 7 edges after EN),
 which has since been mended.
 
 Over 30 seeds at tt (schematic, signoff sim threshold) the threshold's sigma is 4.06 mV. Four
