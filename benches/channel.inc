@@ -2,9 +2,9 @@
 .param tuning_c=7.91572e-11
 .param drive_per_volt=6.34472
 
-* supply through a real source impedance, ramped up from 0 V over 100 ns so that the run
-* starts from the trivial operating point with every node at 0 V
-vsupply sup0 0 pwl(0 0 1e-07 {vdd})
+* supply through a real source impedance, from supply_initial at t=0 to vdd at supply_ramp. the
+* frame benches start at 0 V, so the run starts from the trivial operating point
+vsupply sup0 0 pwl(0 {supply_initial} {supply_ramp} {vdd})
 vsquare square 0 pulse(-0.5 0.5 {ripple_start-0.5n} 1n 1n 24n 50n)
 bripple sup1 sup0 v={ripple_mvpp*1e-3}*v(square)*(time>{ripple_start})*(time<{ripple_start+20u})
 rsupply sup1 sup2 10

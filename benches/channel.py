@@ -11,7 +11,6 @@ COIL_Q = 73
 COUPLING = 0.02
 SOURCE_OHM = 25
 HARVESTER_OHM = 215
-SUPPLY_RAMP_S = 100e-9
 
 
 def tuning_capacitance():
@@ -38,9 +37,9 @@ def main():
 .param tuning_c={tuning_capacitance():.6g}
 .param drive_per_volt={1 / tank_per_drive():.6g}
 
-* supply through a real source impedance, ramped up from 0 V over 100 ns so that the run
-* starts from the trivial operating point with every node at 0 V
-vsupply sup0 0 pwl(0 0 {SUPPLY_RAMP_S:g} {{vdd}})
+* supply through a real source impedance, from supply_initial at t=0 to vdd at supply_ramp. the
+* frame benches start at 0 V, so the run starts from the trivial operating point
+vsupply sup0 0 pwl(0 {{supply_initial}} {{supply_ramp}} {{vdd}})
 vsquare square 0 pulse(-0.5 0.5 {{ripple_start-0.5n}} 1n 1n 24n 50n)
 bripple sup1 sup0 v={{ripple_mvpp*1e-3}}*v(square)*(time>{{ripple_start}})*(time<{{ripple_start+20u}})
 rsupply sup1 sup2 10

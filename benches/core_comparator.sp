@@ -12,7 +12,7 @@ xbias vdd 0 en vdd trim1 nb pb ferdet_bias
 vreference inn 0 {vdd-0.3}
 vdifference inp inn pwl(0 -40m 5u -40m 45u 40m 85u -40m)
 vhalf half 0 {vdd/2}
-xcmp vdd 0 inp inn nb pb out ferdet_comparator
+xcmp vdd 0 en inp inn nb pb out ferdet_comparator
 
 .save v(inp) v(inn) v(out) v(half)
 

@@ -1,26 +1,27 @@
 ferdet demodulator, pulse-width sequence from a kit inverter
 
 * bench bias reference, one 100 nA unit on NB and on PB
-* bias on its own enable, so that the demodulator's EN is tested alone
-vbiasen biasen 0 {vdd}
+* the bias shares EN, as in the macro, so the start-up hold waits for it
 rtrim1 trim1 0 1k
-xbias vdd 0 biasen vdd trim1 nb pb ferdet_bias
+xbias vdd 0 en vdd trim1 nb pb ferdet_bias
+* gate loads of the other blocks, so the bias starts about as slowly as in the macro
+xloadnb nb 0 cparasitic c=600f
+xloadpb pb vdd cparasitic c=300f
 
 * supplies, the block on its own source for idd
 vdut vdd_dut 0 {vdd}
 vbench vdd 0 {vdd}
 
-* enable, low for the first microsecond
-ven en_src 0 pwl(0 0 1000n 0 1001n {vdd})
+* enable, low for the first 500 ns
+ven en_src 0 pwl(0 0 500n 0 501n {vdd})
 ren en_src en 1k
 
-* bit sequence, 1 us bits from 250 ns, and from 3.25 us once EN is high, so that READY sees
-* its start-up time without ENV
-* bit 0 is sent with EN low, bits 1 and 2 are the preamble, bits 3 to 21 the sequence
-* (65 65 80 65 20 65 35 80 80 20 80 35 20 20 35 35 65 75 25 % high)
+* ENV is high while EN is low, as the comparator rests high then, and falls 0.3 us after EN,
+* before the start-up hold ends. 1 us bits follow from 3.25 us: bits 1 and 2 are the preamble,
+* bits 3 to 21 the sequence (65 65 80 65 20 65 35 80 80 20 80 35 20 20 35 35 65 75 25 % high)
 * and bits 22 and 23 the trailer
 * the drive is inverted, since the kit inverter turns it into ENV
-vdrive drive_src 0 pwl(0n {vdd} 249.5n {vdd} 250.5n 0 499.5n 0 500.5n {vdd} 3249.5n {vdd} 3250.5n 0
+vdrive drive_src 0 pwl(0n 0 799.5n 0 800.5n {vdd} 3249.5n {vdd} 3250.5n 0
 + 3999.5n 0 4000.5n {vdd} 4249.5n {vdd} 4250.5n 0 4499.5n 0 4500.5n {vdd} 5249.5n {vdd} 5250.5n 0
 + 5899.5n 0 5900.5n {vdd} 6249.5n {vdd} 6250.5n 0 6899.5n 0 6900.5n {vdd} 7249.5n {vdd} 7250.5n 0
 + 8049.5n 0 8050.5n {vdd} 8249.5n {vdd} 8250.5n 0 8899.5n 0 8900.5n {vdd} 9249.5n {vdd} 9250.5n 0
@@ -42,19 +43,42 @@ xdut vdd_dut 0 en env nb pb data clk ferdet_demod
 xloaddata data_load data vdd 0 sg13g2_inv_1
 xloadclk clk_load clk vdd 0 sg13g2_inv_1
 
+* a second demodulator whose ENV stays high from the start until 4 us, past the end of the
+* hold at every corner, so READY must wait for that fall and CLK must stay low
+vdrivelate drivelate_src 0 pwl(0n 0 3999.5n 0 4000.5n {vdd})
+rdrivelate drivelate_src drivelate 100
+xdrivelate envlate drivelate vdd 0 sg13g2_inv_1
+xlate vdd 0 en envlate nb pb datalate clklate ferdet_demod
+xloaddatalate datalate_load datalate vdd 0 sg13g2_inv_1
+xloadclklate clklate_load clklate vdd 0 sg13g2_inv_1
+
 .save v(env) v(data) v(clk) v(xdut.v1) v(xdut.v2) v(xdut.ready) i(vdut)
+.save v(envlate) v(clklate) v(datalate) v(xlate.ready) v(xlate.doneb)
 * tmax of 50 ns, the default of tstep triples the run time
 .tran 1n 26250n 0 50n
 
-* start-up hold after EN, then held low while EN is low
+* start-up hold from EN
 .meas tran ready_s when v(xdut.ready)={vdd/2} rise=1
-.meas tran ready_after_en_us param='(ready_s - 1001n)*1e6'
+.meas tran ready_after_en_us param='(ready_s - 500.5n)*1e6'
 
-* held low while EN is low
-.meas tran data_max_off max v(data) from=0 to=990n
-.meas tran clk_max_off max v(clk) from=0 to=990n
+* held low while EN is low, with ENV high
+.meas tran data_max_off max v(data) from=0 to=490n
+.meas tran clk_max_off max v(clk) from=0 to=490n
 .meas tran data_low_en param='data_max_off < 0.1*vdd'
 .meas tran clk_low_en param='clk_max_off < 0.1*vdd'
+
+* the ENV fall after EN is no bit, so CLK first rises with the preamble
+.meas tran clk_first_s when v(clk)={vdd/2} rise=1
+.meas tran clk_first_us param='clk_first_s*1e6'
+
+* a hold that ends while ENV is high waits for its fall, and no CLK edge follows
+.meas tran late_done_s when v(xlate.doneb)={vdd/2} fall=1
+.meas tran late_ready_s when v(xlate.ready)={vdd/2} rise=1
+.meas tran late_done_after_en_us param='(late_done_s - 500.5n)*1e6'
+.meas tran late_ready_after_env_ns param='(late_ready_s - 4000n)*1e9'
+.meas tran late_clk_max max v(clklate) from=0 to=26250n
+.meas tran late_data_max max v(datalate) from=0 to=26250n
+.meas tran late_ready_ok param='(late_done_s < 3950n) * (late_ready_s > 4000n) * (late_clk_max < 0.1*vdd) * (late_data_max < 0.1*vdd)'
 
 * each sequence bit from DATA at the CLK rise that starts the second bit after it
 .meas tran data3 find v(data) when v(clk)={vdd/2} rise=1 td=7150n
@@ -118,8 +142,8 @@ xloadclk clk_load clk vdd 0 sg13g2_inv_1
 .meas tran setup_ns param='1e9*min(setup3, min(setup4, min(setup8, min(setup9, min(setup10, min(setup11, min(setup13, min(setup14, min(setup15, min(setup20, setup22))))))))))'
 .meas tran hold_ns param='1e9*min(hold3, min(hold4, min(hold8, min(hold9, min(hold10, min(hold11, min(hold13, min(hold14, min(hold15, min(hold20, hold22))))))))))'
 
-* block current with EN low and ENV quiet
-.meas tran idd_off avg i(vdut) from=600n to=990n
+* block current with EN low and ENV high
+.meas tran idd_off avg i(vdut) from=300n to=490n
 .meas tran idd_en_low_na param='-1e9*idd_off'
 
 * block current once enabled

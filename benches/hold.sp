@@ -69,7 +69,7 @@ xdemod vdd 0 vdd out nb pb demod_data demod_clk ferdet_demod
 xloaddata data_load demod_data vdd 0 sg13g2_inv_1
 xloadclk clk_load demod_clk vdd 0 sg13g2_inv_1
 
-.tran 1n 15850n
+.tran 1n 15850n 0 5n
 
 * glitches, high on a low input and low on a high input
 .meas tran out_glitch_high_1 max v(out) from=1000n to=1280n

@@ -1,12 +1,13 @@
 ferdet pulse_width
-.param carrier_mv=220 ripple_mvpp=0 ripple_start=1u
+.param carrier_mv=220 ripple_mvpp=0 ripple_start=1u supply_initial=0 supply_ramp=100n
 .include receiver.inc
 .include ../tests/cases/pulse_width.inc
 
 .save v(rf) v(vdd) v(clk) v(data) v(xdut.env) v(xdut.comp)
 
 .control
-tran 1n 40u
+* the last word bit is captured by the CLK rise that starts the frame's last bit, at 38 us
+tran 1n 38.6u
 let carrier = v(rf) - v(vdd)
 meas tran carrier_peak_v max carrier from=3.4u to=3.7u
 let carrier_peak_mv = carrier_peak_v*1000

@@ -19,12 +19,12 @@ bcarcrest rfscrest rfdc v = v(envcrest)*sin(2*3.14159265*40e6*time)
 rrfcrest rfscrest rfcrest 200
 
 xdetzero vdd 0 rfzero nb vszero vrzero ferdet_detector
-xrelzero vdd 0 rfzero nb pb vszero vrzero ferdet_release
-xcmpzero vdd 0 vszero vrzero nb pb compzero ferdet_comparator
+xrelzero vdd 0 en rfzero nb pb vszero vrzero ferdet_release
+xcmpzero vdd 0 en vszero vrzero nb pb compzero ferdet_comparator
 xloadzero ldzero compzero vdd 0 sg13g2_inv_1
 xdetcrest vdd 0 rfcrest nb vscrest vrcrest ferdet_detector
-xrelcrest vdd 0 rfcrest nb pb vscrest vrcrest ferdet_release
-xcmpcrest vdd 0 vscrest vrcrest nb pb compcrest ferdet_comparator
+xrelcrest vdd 0 en rfcrest nb pb vscrest vrcrest ferdet_release
+xcmpcrest vdd 0 en vscrest vrcrest nb pb compcrest ferdet_comparator
 xloadcrest ldcrest compcrest vdd 0 sg13g2_inv_1
 
 .save v(vdd) v(compzero) v(compcrest) v(vszero) v(vrzero) v(vscrest) v(vrcrest) v(rfzero)

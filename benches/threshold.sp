@@ -6,8 +6,8 @@ venable en 0 {vdd}
 rtrim1 trim1 0 1k
 xbias vdd 0 en vdd trim1 nb pb ferdet_bias
 xdet vdd 0 rf nb vs vr ferdet_detector
-xrel vdd 0 rf nb pb vs vr ferdet_release
-xcmp vdd 0 vs vr nb pb comp ferdet_comparator
+xrel vdd 0 en rf nb pb vs vr ferdet_release
+xcmp vdd 0 en vs vr nb pb comp ferdet_comparator
 xhold vdd 0 comp nb pb env ferdet_hold
 xload envload env vdd 0 sg13g2_inv_1
 
@@ -20,47 +20,51 @@ rrf rfsource rf 200
 .save v(env) v(vdd) v(vs) v(vr)
 
 * bisection over settled steps, from rest each time: a step counts as detected
-* when ENV stays high over the last 200 ns of a 700 ns carrier
+* when ENV stays high over the last 200 ns of a 700 ns carrier. six halvings of the
+* 50 to 210 mV bracket leave 2.5 mV. a bracket end is simulated only when every
+* step fell on one side, and a search that ends there without it has no answer.
 .control
-let low = 40
-let high = 250
+let low = 50
+let high = 210
+let seen_any = 0
+let missed_any = 0
 let steps = 0
-while steps < 9
+while steps < 7
   setplot const
-  if steps = 0
-    let middle = low
+  if steps < 6
+    let middle = (low + high)/2
   else
-    if steps = 1
+    if seen_any = 0
       let middle = high
     else
-      let middle = (low + high)/2
+      let middle = low
     end
   end
-  alterparam carrier_mv = $&middle
-  reset
-  tran 1n 700n
-  meas tran env_end min v(env) from=500n to=700n
-  let seen = env_end gt 0.5*v(vdd)[0]
-  set seen_flag = $&seen
-  setplot const
-  if steps = 0
-    let seen_at_low = $seen_flag
-  end
-  if steps = 1
-    let seen_at_high = $seen_flag
-  end
-  if steps > 1
+  if steps < 6 or seen_any = 0 or missed_any = 0
+    alterparam carrier_mv = $&middle
+    reset
+    tran 1n 700n
+    meas tran env_end min v(env) from=500n to=700n
+    let seen = env_end gt 0.5*v(vdd)[0]
+    set seen_flag = $&seen
+    setplot const
     if $seen_flag
-      let high = middle
+      let seen_any = 1
+      if steps < 6
+        let high = middle
+      end
     else
-      let low = middle
+      let missed_any = 1
+      if steps < 6
+        let low = middle
+      end
     end
   end
   let steps = steps + 1
 end
-* an answer only when 40 mV is missed and 250 mV is seen
-if seen_at_low = 0
-  if seen_at_high = 1
+* an answer only when the carrier was both missed and seen
+if seen_any = 1
+  if missed_any = 1
     let carrier_mv = (low + high)/2
     print carrier_mv
   end

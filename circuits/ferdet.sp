@@ -2,8 +2,8 @@
 
 xbias VDD VSS EN TRIM0 TRIM1 NB PB ferdet_bias
 xdetector VDD VSS RF NB VS VR ferdet_detector
-xrelease VDD VSS RF NB PB VS VR ferdet_release
-xcomparator VDD VSS VS VR NB PB COMP ferdet_comparator
+xrelease VDD VSS EN RF NB PB VS VR ferdet_release
+xcomparator VDD VSS EN VS VR NB PB COMP ferdet_comparator
 xhold VDD VSS COMP NB PB ENV ferdet_hold
 xdemod VDD VSS EN ENV NB PB DATA CLK ferdet_demod
 

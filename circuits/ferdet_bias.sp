@@ -57,32 +57,42 @@ xswitch0 tap0 TRIM0 VSS VSS sg13_lv_nmos w=1u l=0.5u
 xenable_cut PB enable_b degen_drain VDD sg13_lv_pmos w=2u l=0.5u
 * static inverter, narrow against off leakage
 xenable_p enable_b EN VDD VDD sg13_lv_pmos w=0.15u l=1u
-* static inverter, narrow stacked pair against off leakage
-xenable_n1 enable_b EN enable_stack VSS sg13_lv_nmos w=0.15u l=1u
-* static inverter, narrow stacked pair against off leakage
-xenable_n2 enable_stack EN VSS VSS sg13_lv_nmos w=0.15u l=1u
+* static inverter, one long device, so no stacked node floats while EN is low
+xenable_n enable_b EN VSS VSS sg13_lv_nmos w=0.15u l=2u
 * carries no current, small gate area against gate leakage while EN is low
 xclamp_n NB enable_b VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 * carries no current, l=0.5u keeps its off leakage into PB in the pA range
 xclamp_p PB EN VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+* holds the cut drain at VSS while EN is low, where the degeneration device sees no drain bias
+xclamp_degen degen_drain enable_b VSS VSS sg13_lv_nmos w=0.15u l=0.5u
 
 * start-up
-* the kick node is preset high while EN is low and follows VDD through the
-* capacitor on a supply ramp. the kick device then pulls current out of PB until
-* NB turns on the release device, so no current is left once the bias runs.
-* preset only, short for a fast reset of the kick node
-xpreset kick EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-* 150 fF against a few fF of gate and junction, so the kick node follows a fast ramp
-xcouple VDD kick cap_cmim w=10u l=10u
-* sinks 25 nA running, 100 times the ramp coupling current
-xrelease kick NB release_tail VSS sg13_lv_nmos w=0.5u l=4u
-* stacks the release device while EN is low against leakage from the preset node
-xrelease_enable release_tail EN VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-* the kick device drains PB through the enable cut, so EN low also opens its path.
-* thin gate oxide leaks nA per um2 when hot and the kick node sits at VDD while EN
-* is low, so its gate is kept small.
-* uA at full gate drive for a quick kick, 0.3 um2 of gate
-xkick degen_drain kick VSS VSS sg13_lv_nmos w=0.3u l=1u
+* a threshold stack enabled by EN carries a few nA in every state, and its copy pulls the sense
+* node low. while the core is off, sense low turns on the injector, a long PMOS into NB. once
+* the core runs, the PB copy lifts sense to VDD and turns the injector off.
+* five thresholds in series hold the stack to 7 nA at tt (0.23 nA at slow, 45 nA at fast)
+xstart_top VDD EN start_mid1 VSS sg13_lv_nmos w=0.15u l=10u
+* threshold stack
+xstart_mid1 start_mid1 start_mid1 start_mid2 VSS sg13_lv_nmos w=0.15u l=10u
+* threshold stack
+xstart_mid2 start_mid2 start_mid2 start_mid3 VSS sg13_lv_nmos w=0.15u l=10u
+* threshold stack
+xstart_mid3 start_mid3 start_mid3 start_ref VSS sg13_lv_nmos w=0.15u l=10u
+* threshold stack, reference of the pull-down
+xstart_ref start_ref start_ref VSS VSS sg13_lv_nmos w=0.15u l=10u
+* twice the stack's length, 5 nA at tt and 27 nA at fast, far below the PB copy once the core runs
+xsense_down sense start_ref VSS VSS sg13_lv_nmos w=0.15u l=20u
+* matches the p diode, so it carries the core's branch current
+xsense_up sense PB VDD VDD sg13_lv_pmos w=2u l=2u
+* holds sense at VSS while EN is low
+xsense_reset sense enable_b VSS VSS sg13_lv_nmos w=0.15u l=0.5u
+* 6 fF against the gate and junctions that couple sense to VDD, so sense stays low on a fast ramp
+xsense_cap sense VSS cap_cmim w=2u l=2u
+* switch only, a small gate keeps sense light
+xinject_switch inject sense VDD VDD sg13_lv_pmos w=0.15u l=0.5u
+* 190 nA at tt (130 nA at slow, 240 nA at fast). a shorter device starts the core sooner and
+* lifts NB further above its final level before the PB copy turns the injector off
+xinject_limit NB enable_b inject VDD sg13_lv_pmos w=0.15u l=30u
 
 * wire loads
 * local routing of the core
@@ -91,7 +101,7 @@ xwire_nb NB VSS cparasitic c=5f
 xwire_pb PB VSS cparasitic c=5f
 * long route along the resistor string
 xwire_source source VSS cparasitic c=10f
-* short route to the kick device
-xwire_kick kick VSS cparasitic c=2f
+* short route through the start-up
+xwire_sense sense VSS cparasitic c=2f
 
 .ends ferdet_bias

@@ -1,8 +1,8 @@
-.subckt ferdet_demod_inv Y A VDD VSS
-* minimum size, every load here is a few gates
-xn Y A VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+.subckt ferdet_demod_inv Y A VDD VSS length=0.13u
+* minimum width, every load here is a few gates
+xn Y A VSS VSS sg13_lv_nmos w=0.15u l={length}
 * twice the nmos width for roughly equal edges
-xp Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xp Y A VDD VDD sg13_lv_pmos w=0.3u l={length}
 .ends ferdet_demod_inv
 
 .subckt ferdet_demod_nand Y A B VDD VSS
@@ -18,22 +18,24 @@ xwire MID VSS cparasitic c=0.5f
 .ends ferdet_demod_nand
 
 .subckt ferdet_demod_nor Y A B VDD VSS
+* input A sets the latch and stays short. input B closes the latch's loop, and is 0.5 um long,
+* because at 0.13 um a time step across the strobe let Newton throw QB far past the rails
 * parallel pull-down, same width as the inverter
 xna Y A VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-* parallel pull-down, same width as the inverter
-xnb Y B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* keeper pull-down of the loop
+xnb Y B VSS VSS sg13_lv_nmos w=0.15u l=0.5u
 * stacked pull-up at twice the inverter width
 xpa MID A VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-* stacked pull-up at twice the inverter width
-xpb Y B MID VDD sg13_lv_pmos w=0.6u l=0.13u
+* twice as wide as xpa, so the longer device still lets the stack pull up within the strobe
+xpb Y B MID VDD sg13_lv_pmos w=1.2u l=0.5u
 xwire MID VSS cparasitic c=0.5f
 .ends ferdet_demod_nor
 
-.subckt ferdet_demod_pass A Y N P VDD VSS
-* minimum size, it only moves a gate load
-xn A N Y VSS sg13_lv_nmos w=0.15u l=0.13u
-* minimum size, it only moves a gate load
-xp A P Y VDD sg13_lv_pmos w=0.15u l=0.13u
+.subckt ferdet_demod_pass A Y N P VDD VSS length=0.13u
+* minimum width, it only moves a gate load
+xn A N Y VSS sg13_lv_nmos w=0.15u l={length}
+* minimum width, it only moves a gate load
+xp A P Y VDD sg13_lv_pmos w=0.15u l={length}
 .ends ferdet_demod_pass
 
 .subckt ferdet_demod_delay Y A VDD VSS side=3u
@@ -46,28 +48,35 @@ xc Y VSS cap_cmim w={side} l={side}
 .ends ferdet_demod_delay
 
 .subckt ferdet_demod VDD VSS EN ENV NB PB DATA CLK
-* NB is not used, the block only sources current
 
 * start-up hold
-* a long PMOS, always on, charges READYC after EN, so ENV reaches the logic only a few hundred ns
-* later. It does not use the bias, whose start-up kick drives PB and NB far from their final
-* levels for up to 0.5 us. EN low empties the capacitor.
-xready READYC VSS VDD VDD sg13_lv_pmos w=0.15u l=40u
-xreadyc READYC VSS cap_cmim w=7u l=7u
-xreadyr READYC ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-* long first stage, its input ramps for a few hundred ns
-xready1n READYB1 READYC VSS VSS sg13_lv_nmos w=0.15u l=2u
-xready1p READYB1 READYC VDD VDD sg13_lv_pmos w=0.3u l=2u
-xready2 READY READYB1 VDD VSS ferdet_demod_inv
-* ENV before READY empties the capacitor again, so READY needs that time without ENV, and the
-* pulses of COMP and ENV while the bias starts never reach CLK. READYB1 low opens the stack once
-* READY is up, so later bursts leave it alone
-xreadyenv READYC ENV READYS VSS sg13_lv_nmos w=0.3u l=0.13u
-xreadystack READYS READYB1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* an NB copy empties READYC once the bias runs, so the hold follows the bias's start and the
+* detector sinks' I/C. EN low holds READYC at VDD, where the copy draws nothing
+* one finger of the detector's sinks, which it tracks over corners better than a narrow copy
+xholdsink READYC NB VSS VSS sg13_lv_nmos w=2u l=2u
+* about 220 fF, for a hold of 1.4 us at tt and 2.2 us at slow from EN, before the frame at 2.8 us
+xholdc READYC VSS cap_cmim w=12u l=12u
+xholdreset READYC EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+* long first stage, its input falls over about a microsecond
+xhold1 HOLDEND READYC VDD VSS ferdet_demod_inv length=2u
+xhold2 DONEB HOLDEND VDD VSS ferdet_demod_inv
+
+* ready latch, open while ENV is low
+* READY follows the hold only while ENV is low, so a hold that ends during a burst waits for
+* its gap. The loop is 1 um long, since its flip has no timing to meet
+xenvn ENVN ENV VDD VSS ferdet_demod_inv
+xreadyin DONEB READYLB ENVN ENV VDD VSS ferdet_demod_pass length=1u
+xready READY READYLB VDD VSS ferdet_demod_inv length=1u
+xreadyk READYK READY VDD VSS ferdet_demod_inv length=1u
+xreadykeep READYK READYLB ENV ENVN VDD VSS ferdet_demod_pass length=1u
+* holds READY low until the hold ends, and after EN falls, so the loop has a single state then.
+* a simulator retry once flipped the bare loop while ENV was high
+xreadyclear READY DONEB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * enable and input buffer
+* ENV sits next to VSS in the gate, so MID is emptied by every burst before READY
 xenb ENB EN VDD VSS ferdet_demod_inv
-xenvb ENVB ENV READY VDD VSS ferdet_demod_nand
+xenvb ENVB READY ENV VDD VSS ferdet_demod_nand
 xenvp ENVP ENVB VDD VSS ferdet_demod_inv
 
 * edge delays
@@ -80,23 +89,28 @@ xd2 D2 D2X VDD VSS ferdet_demod_inv
 xd2b D2B D2 VDD VSS ferdet_demod_inv
 
 * latch strobe, from ENV rising to D1 rising
-xfire FIREB ENVP D1B VDD VSS ferdet_demod_nand
+* in each pulse gate the input that starts the pulse sits next to VSS, so the stacked node is
+* empty whenever both devices are off
+xfire FIREB D1B ENVP VDD VSS ferdet_demod_nand
 
 * reset pulses
 * RST1 and RST2 both start one D1 delay after their ENV edge and last one D2 delay, so C1 and C2
 * lose the same charge and the reset-width offset cancels. EN low holds both capacitors at VSS.
-xrise RISEB D1 D2B VDD VSS ferdet_demod_nand
+xrise RISEB D2B D1 VDD VSS ferdet_demod_nand
 xrst1 RST1 RISEB EN VDD VSS ferdet_demod_nand
-xfall FALLB D1B D2 VDD VSS ferdet_demod_nand
+xfall FALLB D2 D1B VDD VSS ferdet_demod_nand
 xrst2 RST2 FALLB EN VDD VSS ferdet_demod_nand
 
 * steering, both switches open while EN is low
-xs1b S1B ENVP EN VDD VSS ferdet_demod_nand
+* ENVP is low until READY, so S1B needs no EN input
+xs1b S1B ENVP VDD VSS ferdet_demod_inv
 xs2b S2B ENVB EN VDD VSS ferdet_demod_nand
 
 * i_demod source
 * 1.6 times the 100 nA unit on PB gives 160 nA
 xsrc SRC PB VDD VDD sg13_lv_pmos w=1.6u l=2u
+* holds SRC at VDD while EN is low
+xsrcoff SRC EN VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 * wide enough to drop only a few mV at 160 nA
 xsw1 V1 S1B SRC VDD sg13_lv_pmos w=0.5u l=0.13u
 * same as the C1 switch so the injected charge matches
@@ -167,6 +181,8 @@ xro2 VOTE1 FIREB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * decision latch, q high for a '1'
 xq Q VOTE0 QB VDD VSS ferdet_demod_nor
 xqb QB VOTE1 Q VDD VSS ferdet_demod_nor
+* EN low clears the latch, which would otherwise rest in either state
+xqreset Q ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * output register on ENV falling
 xma Q MA ENVP ENVB VDD VSS ferdet_demod_pass
@@ -177,19 +193,24 @@ xsa MB SA ENVB ENVP VDD VSS ferdet_demod_pass
 xsb SB SA VDD VSS ferdet_demod_inv
 xsf SF SB VDD VSS ferdet_demod_inv
 xsk SF SA ENVP ENVB VDD VSS ferdet_demod_pass
+* EN low clears the master and, through the open slave, SA, so DATA rests low
+xmareset MA ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
-* outputs, low while EN is low
-xdata DATA ENB SA VDD VSS ferdet_demod_nor
-xclk CLK ENB ENVB VDD VSS ferdet_demod_nor
+* outputs, low while EN is low through the register reset and READY
+xdata DATA SA VDD VSS ferdet_demod_inv
+xclk CLK ENVB VDD VSS ferdet_demod_inv
 * estimated wire load to the next block
 xwd DATA VSS cparasitic c=2f
 * wire loads on the internal nets
 xwenb ENB VSS cparasitic c=1f
 xwenvb ENVB VSS cparasitic c=1f
 xwenvp ENVP VSS cparasitic c=1f
-xwreadyb1 READYB1 VSS cparasitic c=1f
+xwholdend HOLDEND VSS cparasitic c=1f
+xwdoneb DONEB VSS cparasitic c=1f
+xwenvn ENVN VSS cparasitic c=1f
+xwreadylb READYLB VSS cparasitic c=1f
+xwreadyk READYK VSS cparasitic c=1f
 xwready READY VSS cparasitic c=1f
-xwreadys READYS VSS cparasitic c=0.5f
 xwd1 D1 VSS cparasitic c=1f
 xwd1b D1B VSS cparasitic c=1f
 xwd2 D2 VSS cparasitic c=1f

@@ -34,8 +34,13 @@ xcs VDD VS cap_cmim w=11.5u l=11.5u
 xcr VDD VR cap_cmim w=10.5u l=10.5u
 
 * signal well follows the higher of RF and VS
-* small devices, the well only needs its junction charge
-xwell0 WELL VS RF WELL sg13_lv_pmos w=0.5u l=0.5u
+* the well rests where leakage leaves it while EN is low, and VS drags it down as the sinks
+* start. the switch from RF recharges it with only VDD minus VS of gate drive, so it is 2 um
+* wide, one half over each signal unit. at 0.5 um the well took 2 us to recover at slow and
+* COMP pulsed again meanwhile
+xwell0a WELL VS RF WELL sg13_lv_pmos w=1u l=0.5u
+xwell0b WELL VS RF WELL sg13_lv_pmos w=1u l=0.5u
+* small, it only conducts in carrier troughs, where VS is the higher node
 xwell1 WELL RF VS WELL sg13_lv_pmos w=0.5u l=0.5u
 
 .ends ferdet_detector

@@ -7,30 +7,32 @@
 * NB and PB are left open because nothing here draws a bias current.
 
 * input inverter
-* small, it only drives the rise timer switches
-XMNIN in_bar IN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* it only drives the rise timer switches. 0.5 um long, so its edge lasts longer than the
+* comparator's and a time step across COMP's edge does not throw in_bar far past the rails
+XMNIN in_bar IN VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
 * twice the nmos width for a balanced edge
-XMPIN in_bar IN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMPIN in_bar IN VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1
 
 * rise timer, runs while IN is high
-* switch resistance far below the timing resistor
-XMPRS charge_rise in_bar VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-* 359 squares for about 73 ns at tt with C_HOLD, the speed-up inverter and the schmitt trigger
-XRRS charge_rise ramp_rise VSS rhigh w=0.5u l=165u
+* switch resistance far below the timing resistor. the four timer switches load COMP or in_bar,
+* so they are 0.5 um long like the input inverter
+XMPRS charge_rise in_bar VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
+* 324 squares for about 73 ns at tt with C_HOLD, the speed-up inverter and the schmitt trigger
+XRRS charge_rise ramp_rise VSS rhigh w=0.5u l=162u
 * 9 um square sets C_HOLD near 120 fF against the gate load
 XCRS ramp_rise VSS cap_cmim w=9u l=9u
 * resets C_HOLD within a few ns so a short opposite pulse restarts the timer
-XMNRS ramp_rise in_bar VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMNRS ramp_rise in_bar VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 
 * fall timer, runs while IN is low
 * same switch as the rise timer
-XMPFS charge_fall IN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMPFS charge_fall IN VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
 * same resistor as the rise timer
-XRFS charge_fall ramp_fall VSS rhigh w=0.5u l=165u
+XRFS charge_fall ramp_fall VSS rhigh w=0.5u l=162u
 * same capacitor as the rise timer
 XCFS ramp_fall VSS cap_cmim w=9u l=9u
 * same reset as the rise timer
-XMNFS ramp_fall IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMNFS ramp_fall IN VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 
 * speed-up inverters
 * l=2u limits the crowbar current on the slow ramp

@@ -1,4 +1,4 @@
-.subckt ferdet_release VDD VSS RF NB PB VS VR
+.subckt ferdet_release VDD VSS EN RF NB PB VS VR
 
 * clamp reference
 * one replica half unit at a tenth of the replica's current sits at VR
@@ -59,5 +59,19 @@ xarm ASSIST1 ARMB VS VDD sg13_lv_pmos w=4u l=0.13u
 xfire ASSIST2 FIREB ASSIST1 VDD sg13_lv_pmos w=4u l=0.13u
 * one wide finger, 20 uA at tt (operating point), PTAT like the sinks
 xbound ASSIST2 NB VSS VSS sg13_lv_nmos w=40u l=2u
+
+* off state
+* while EN is low the sinks are off, so both detector nodes and the timers are pulled to VDD.
+* equal devices on VS and VR keep the two nodes' loads alike
+xoffvs VS EN VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+xoffvr VR EN VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+xoffquiet QUIET EN VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+xoffarm ARMB EN VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+* both assist nodes go to VSS, where they rest while EN is high. Held at VDD, the wide bound
+* device leaked about 0.9 uA at fast with its full drain voltage
+xoffenbp ENB EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xoffenbn ENB EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xoffassist1 ASSIST1 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+xoffassist2 ASSIST2 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 
 .ends ferdet_release

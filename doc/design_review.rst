@@ -316,3 +316,106 @@ Review of the release design note
      - no fault
      - none
      - pulse_width at slow and 600 mV.
+
+Review of the drawn core and of its revision
+--------------------------------------------
+
+The drawn core was read again at a design review, with its stopped runs traced iterate by
+iterate, and the revision that followed was reviewed by one reviewer who had no part in it.
+Their cases are D1 to D5 and E1 to E5. Figures in this table come from the sign-off run named
+in the README's results section unless the row names a single run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - D1
+     - Whole-circuit runs stopped where one Newton attempt diverged at a fast edge, and a single
+       passing run proved nothing, because roundoff decides the outcome.
+     - serious
+     - The pulse-width run at fast and 600 mV was traced (failure note "Pulse-width run stopped
+       at COMP's rising edge"). COMP, closing the comparator's hysteresis loop through
+       0.13 um devices and driving 0.13 um switches of the hold timer, left the rails first.
+       Those devices are now 0.5 um long. SWEEP_COUNTS
+     - the supply sweeps in that note, and every whole-circuit run of the sign-off run
+   * - D2
+     - The sign-off runs used 203 CPU-minutes on the machine that measured them, and 386 on a
+       slower one.
+     - serious
+     - No row, corner, carrier or seed is dropped and tolerances are unchanged. The supply
+       current runs over four bits of the frame's duty, ripple_idle ends after a six-bit
+       burst, the threshold search runs six transients unless it ends at a bracket edge, the
+       start-up ramps run in two transients with steps fitted to each, the hold testbench runs
+       with a 5 ns maximum step, and the frames end once their last bit is captured.
+     - .ci/run prints the wall and CPU time of each sign-off run (CPU_FIGURE)
+   * - D3
+     - NB overshot to 2.34 times its final level after EN at fast, and COMP pulsed without
+       carrier.
+     - moderate
+     - The kick, armed by a coupling capacitor and cut by a slow discharge, is replaced by a
+       long, current-limited injector into NB that a copy of the core's current turns off
+       (failure note "Bias overshot after EN").
+     - startup prints nb_peak_ratio, held by the project's row startup_nb_peak (at most 1.2)
+       at every corner (NB_PEAK)
+   * - D4
+     - With a DC supply and EN low, nodes of the detector, comparator and latches were set only
+       by leakage, and the operating point failed.
+     - moderate
+     - EN low now holds VS, VR and the release block's timers at VDD, the comparator's second
+       stage at VDD (COMP rests high), the bias's sense and cut nodes and the demodulator's
+       latches, register and start-up hold at a rail. The operating point of the whole
+       receiver still needs ngspice's gmin stepping, which completes at every corner (failure
+       notes "Operating point with EN low still needs gmin stepping" and the demodulator's).
+     - current starts from a DC supply with EN low at every corner, and the project's row
+       enable_decode holds the burst that follows
+   * - D5
+     - The README quoted a sign-off run that ended SIGNOFF FAIL.
+     - minor
+     - The README's figures come from the final run of .ci/run, named with its last line.
+     - README
+   * - E1
+     - 150 CPU-minutes could not be reached with the frames fixed, and a slower 2-core machine
+       would pass 120 minutes.
+     - serious
+     - The budget is 170 CPU-minutes on the machine that runs CI. The 2-core risk stands and
+       is recorded here.
+     - .ci/run prints the CPU time
+   * - E2
+     - A kick armed only by leakage left the zero state a solution with EN strapped high on a
+       1 ms ramp, and a hold timed from EN ended before the supply reached 95 % on a 1 us ramp.
+     - serious
+     - A five-threshold stack enabled by EN carries a few nA in every state and arms the
+       start-up. The demodulator's hold is emptied by an NB copy, so it runs only once the
+       bias does, and READY is latched only while ENV is low.
+     - startup adds a DC supply with EN strapped high, and power_up ramps the whole receiver
+       over 1 us with EN strapped high and counts DATA and CLK edges (row power_up_edges)
+   * - E3
+     - The release block's nodes were left to leakage while EN was low, and no testbench held
+       the whole receiver to its off state.
+     - serious
+     - The release block gained an EN port. VS, VR and its timers go to VDD and the assist
+       nodes to VSS while EN is low. The comparator gained an EN port and was redrawn. The
+       detector's well switch was widened and redrawn, because its well, left to leakage while
+       EN is low, needed 2 us to recover at slow (failure note "Signal diode's well left
+       floating while EN is low").
+     - current, at every corner, from a DC supply with EN low; signoff/core.toml for the
+       redrawn cells
+   * - E4
+     - The first 'tool:' route let any uncured stop go to the pending list, checked once.
+     - serious
+     - A row may be listed as 'tool:' only where the short copy stops at no more than 3 of 25
+       supply values, every completed value meets the row, and a row of the project's own runs
+       the same testbench with the supply moved by 1e-4 relative in every CI run.
+     - TOOL_ROWS
+   * - E5
+     - Counting ENV from the end of the start-up timer hid the start-up pulses, and NB's peak had
+       no limit.
+     - serious
+     - ripple_idle counts DATA and CLK from EN, and COMP and ENV from 2 us after EN, once VS and
+       VR lie within 5 mV of rest at slow. NB's peak is held by startup_nb_peak.
+     - ripple_idle and startup at every corner

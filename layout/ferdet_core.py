@@ -42,14 +42,15 @@ COMPARATOR = {
     "xloadd": ("pmos", 4, 2, 2),
     "xloadx": ("pmos", 4, 2, 2),
     "xtail": ("nmos", 20, 2, 10),
-    "xhysteresis": ("nmos", 0.3, 0.13, 1),
+    "xhysteresis": ("nmos", 0.5, 0.5, 1),
     "xhysteresiss": ("nmos", 4, 2, 2),
     "xsecond": ("pmos", 2, 0.5, 1),
     "xsink": ("nmos", 16, 2, 8),
     "xbuf1p": ("pmos", 0.3, 1, 1),
     "xbuf1n": ("nmos", 0.3, 1, 1),
-    "xbuf2p": ("pmos", 0.6, 0.13, 1),
-    "xbuf2n": ("nmos", 0.3, 0.13, 1),
+    "xbuf2p": ("pmos", 1, 0.5, 1),
+    "xbuf2n": ("nmos", 0.5, 0.5, 1),
+    "xoffy": ("pmos", 0.3, 0.5, 1),
 }
 
 # comparator floorplan
@@ -165,6 +166,7 @@ def drop(cell, x, bus, bottom):
 def detector(devices, pattern=PATTERN):
     cell = gdstk.Cell("ferdet_detector")
     unit = devices.get("pmos_w8_l0p5", "pmos", w="8u", l="0.5u", ng="1")
+    half = devices.get("pmos_w1_l0p5", "pmos", w="1u", l="0.5u", ng="1")
     switch = devices.get("pmos_w0p5_l0p5", "pmos", w="0.5u", l="0.5u", ng="1")
     sink = devices.get("nmos_w2_l2", "nmos", w="2u", l="2u", ng="1")
     left, right, gate0, gate1 = 0.15, 1.03, 0.34, 0.84
@@ -187,19 +189,25 @@ def detector(devices, pattern=PATTERN):
             stub(cell, x + left, 0, 8, BUS["RF"])
             stub(cell, x + right, 0, 8, BUS["VS"])
 
-    # well switches stacked on the first signal unit
+    # well switch from RF, one half over each signal unit
+    for index, role in enumerate(columns):
+        if role == "S":
+            x = index * PITCH
+            place(cell, half, x, 9.1)
+            gate_pad(cell, x + gate0, x + gate1, 8.92, -1, x + right)
+            strip(cell, x + left, 8, 10.1)
+            strip(cell, x + right, 8, 8.7)
+            strip(cell, x + right, 9.1, tap)
+
+    # well switch from VS, over the first half
     x = switched * PITCH
-    place(cell, switch, x, 9.4)
-    gate_pad(cell, x + gate0, x + gate1, 9.22, -1, x + right)
-    strip(cell, x + left, 8, 10.6)
-    strip(cell, x + right, 8, 9.0)
-    place(cell, switch, x, 11.0)
-    gate_pad(cell, x + gate0, x + gate1, 10.82, -1, x + left)
-    strip(cell, x + right, 9.4, tap)
-    strip(cell, x + left, 11.0, 11.5)
-    cuts(cell, VIA1, x + left - 0.095, 11.155, x + left + 0.095, 11.345)
-    box(cell, METAL2, x + left - 0.105, 11.1, x + right + 0.105, 11.4)
-    box(cell, METAL2, x + right - 0.105, 8, x + right + 0.105, 11.4)
+    place(cell, switch, x, 11.2)
+    gate_pad(cell, x + gate0, x + gate1, 11.02, -1, x + left)
+    strip(cell, x + left, 10.1, 10.8)
+    strip(cell, x + left, 11.2, 11.7)
+    cuts(cell, VIA1, x + left - 0.095, 11.355, x + left + 0.095, 11.545)
+    box(cell, METAL2, x + left - 0.105, 11.3, x + right + 0.105, 11.6)
+    box(cell, METAL2, x + right - 0.105, 8, x + right + 0.105, 11.6)
 
     # wells and their taps, one well per run of columns on the same net
     start = 0
@@ -367,22 +375,27 @@ def comparator(devices, sizes=COMPARATOR):
     hysteresis, *pair, buffer1n, buffer2n = row
     axis = (pair[0].strips[0] + pair[-1].strips[-1]) / 2
 
+    def left_of(name, edge):
+        _, w, l, _ = sizes[name]
+        return pmos(name, edge - GAP - extent(mos_device(devices, "pmos", w, l), ACTIV)[2])
+
     # pmos row above the channel, loads and buffers over their nmos, the second stage clear of
-    # the hysteresis device so that their Metal2 risers do not meet
+    # the hysteresis device so that their Metal2 risers do not meet, and the off-state pull-up
+    # beside the second stage to keep Y short
     loads = [pmos(name, mos.strips[0] - 0.15)
              for name, mos in zip(("xloadx", "xloadd", "xloadd", "xloadx"), pair)]
     buffer1p = pmos("xbuf1p", buffer1n.strips[0] - 0.15)
     buffer2p = pmos("xbuf2p", buffer2n.strips[0] - 0.15)
-    _, w, l, _ = sizes["xsecond"]
-    second = pmos("xsecond", -GAP - extent(mos_device(devices, "pmos", w, l), ACTIV)[2])
-    group = (second, *loads, buffer1p, buffer2p)
+    second = left_of("xsecond", 0)
+    offy = left_of("xoffy", second.strips[0] - 0.15)
+    group = (offy, second, *loads, buffer1p, buffer2p)
     top = max(mos.top for mos in group)
 
     # one implant over the row, because the gaps between loads and buffers are below the pSD space
-    box(cell, PSD, second.strips[0] - 0.33, bottom - 0.3, buffer2p.strips[-1] + 0.33, top + 0.3)
+    box(cell, PSD, offy.strips[0] - 0.33, bottom - 0.3, buffer2p.strips[-1] + 0.33, top + 0.3)
 
     # well and its tap over the pmos row
-    well_left = second.strips[0] - 0.15
+    well_left = offy.strips[0] - 0.15
     well_right = buffer2p.strips[-1] + 0.15
     ntap_y = top + 0.6
     place(cell, devices.ntap(well_right - well_left), well_left, ntap_y)
@@ -478,6 +491,13 @@ def comparator(devices, sizes=COMPARATOR):
     tie("Y", second.strips[0], second)
     strip(cell, second.strips[1], second.bottom, supply)
     gate("X", second)
+
+    # off-state pull-up, its gate taken to a lone piece of Metal3 for the EN port
+    tie("Y", offy.strips[1], offy, high=max(offy.top, offy.bottom + 0.5))
+    strip(cell, offy.strips[0], offy.bottom, supply)
+    riser(cell, offy.middle, gate_contact(cell, offy), tracks["D"])
+    box(cell, METAL3, offy.middle - 0.5, tracks["D"] - 0.15, offy.middle + 0.5, tracks["D"] + 0.15)
+    label(cell, METAL3, "EN", offy.middle, tracks["D"])
 
     # output buffers, each pmos over its nmos
     for lower, upper, gate_net, output in ((buffer1n, buffer1p, "Y", "YB"),

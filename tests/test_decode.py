@@ -218,6 +218,20 @@ def test_idle_edges_count_from_enable():
     assert decode.idle_figures(time, waves, case, LEVEL, 1e-6, 1e-6)["false_edges"] == 0
 
 
+def test_inner_edges_count_from_their_own_start():
+    bits, fractions = frame([1, 0, 1, 1])
+    time, waves = receiver(bits, fractions, start=22e-6)
+    case = decode.Case(22e-6, 2, 4, bits, fractions)
+    waves["comp"] = np.where((time > 0.5e-6) & (time < 0.6e-6), 1.2, waves["comp"])
+    waves["env"] = np.where((time > 2e-6) & (time < 2.1e-6), 1.2, waves["env"])
+    early = decode.idle_figures(time, waves, case, LEVEL, 0.2e-6, 1e-6)
+    assert (early["inner_edges"], early["output_edges"], early["false_edges"]) == (2, 0, 2)
+    late = decode.idle_figures(time, waves, case, LEVEL, 0.2e-6, 0.3e-6)
+    assert (late["inner_edges"], late["false_edges"]) == (4, 4)
+    outputs_only = decode.idle_figures(time, waves, case, LEVEL, 0.0)
+    assert "inner_edges" not in outputs_only and outputs_only["false_edges"] == 0
+
+
 def test_waves_with_a_nan_fail(tmp_path):
     rows = [f"{index}e-9 0 {index}e-9 0 {index}e-9 0 {index}e-9 0" for index in range(20)]
     rows[5] = "5e-9 nan 5e-9 0 5e-9 0 5e-9 0"

@@ -199,21 +199,28 @@ def frame_figures(time, waves, case, level):
     }
 
 
-def idle_figures(time, waves, case, level, enable_s, env_start_s):
+def idle_figures(time, waves, case, level, output_start_s, inner_start_s=None):
     """Edges while no carrier is sent, printed only when the burst after it decodes.
 
-    DATA and CLK count from the rise of EN. ENV, an inner net, counts from env_start_s.
+    DATA and CLK count from output_start_s. COMP and ENV, inner nets, count from inner_start_s,
+    once the detector has settled, and are left out when it is None.
     """
     bits_ok, rises, _ = decode(time, waves, case, level)
     figures = {"burst_bits_ok": bits_ok, "burst_clk_rises": len(rises)}
     if bits_ok == case.word_count and len(rises) == len(case.bits):
         quiet_end_s = case.start_s - 0.5e-6
-        outputs = sum(count_edges(time, waves[name], level, enable_s, quiet_end_s) for name in ("clk", "data"))
-        figures["false_edges"] = outputs + count_edges(time, waves["env"], level, env_start_s, quiet_end_s)
+        outputs = sum(count_edges(time, waves[name], level, output_start_s, quiet_end_s) for name in ("clk", "data"))
+        inner = 0
+        if inner_start_s is not None:
+            inner = sum(count_edges(time, waves[name], level, inner_start_s, quiet_end_s) for name in ("comp", "env"))
+            figures["inner_edges"] = inner
+        figures["output_edges"] = outputs
+        figures["false_edges"] = outputs + inner
     return figures
 
 
-CASES = {"frame": "frame_random", "pulse_width": "pulse_width", "ripple_idle": "ripple_burst"}
+CASES = {"frame": "frame_random", "pulse_width": "pulse_width", "ripple_idle": "ripple_burst",
+         "burst": "enable_burst", "power_up": "enable_burst"}
 
 
 def main(argv=None):
@@ -221,9 +228,10 @@ def main(argv=None):
     parser.add_argument("kind", choices=sorted(CASES))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
-    # EN rises at 0.2 us in benches/receiver.inc
+    # EN rises at 0.2 us in benches/receiver.inc. VS and VR settle within 5 mV of rest 1.95 us
+    # after EN at slow, so COMP and ENV count from 2 us after EN
     parser.add_argument("--enable-rise", type=float, default=0.2e-6)
-    parser.add_argument("--env-start", type=float, default=1e-6)
+    parser.add_argument("--inner-start", type=float, default=2.2e-6)
     args = parser.parse_args(argv)
     try:
         if not np.isfinite(args.vdd) or not 0.5 < args.vdd < 2.0:
@@ -232,7 +240,10 @@ def main(argv=None):
         time, waves = read_waves(Path(args.folder) / WAVES)
         level = args.vdd / 2
         if args.kind == "ripple_idle":
-            figures = idle_figures(time, waves, case, level, args.enable_rise, args.env_start)
+            figures = idle_figures(time, waves, case, level, args.enable_rise, args.inner_start)
+        elif args.kind == "power_up":
+            # EN is strapped to the supply, so DATA and CLK count from the start of the ramp
+            figures = idle_figures(time, waves, case, level, 0.0)
         else:
             figures = frame_figures(time, waves, case, level)
             if args.kind == "pulse_width":

@@ -74,9 +74,14 @@ def main():
     write_case("pulse_width", PREAMBLE + extremes + TRAILER, FRAME_START_S, len(PREAMBLE), 32,
                "32-bit word holding every ordered pair of 1 at 65 and 80 % and 0 at 20 and 35 %")
 
-    burst = PREAMBLE + [(1, 0.75), (0, 0.25), (1, 0.75), (0, 0.25)] + TRAILER
-    write_case("ripple_burst", burst, 22e-6, len(PREAMBLE), 4,
+    burst = PREAMBLE + [(1, 0.75), (0, 0.25)] + TRAILER
+    write_case("ripple_burst", burst, 21.5e-6, len(PREAMBLE), 2,
                "no carrier while the ripple runs, then a short burst that must be decoded")
+
+    # the first four bits alternate ones and zeros, the carrier duty of the random frame
+    burst = PREAMBLE + [(1, 0.75), (0, 0.25)] + TRAILER
+    write_case("enable_burst", burst, FRAME_START_S, len(PREAMBLE), 2,
+               "short burst after EN or power-up, at the carrier duty of the random frame")
 
 
 if __name__ == "__main__":

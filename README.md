@@ -41,9 +41,16 @@ carrier loss).
 
 A frame starts with a two-bit preamble and ends with two trailer bits, because a bit is decided
 only at the next carrier rising edge. EN must rise at least the start-up time before the
-preamble. The demodulator passes ENV to its logic only once ENV has stayed low for 0.31 us
-after EN (0.46 us at slow, 0.24 us at fast), so no CLK edge comes while the bias and the
-detector settle. A carrier in that time delays the first CLK edge.
+preamble. The demodulator passes ENV to its logic only once the bias runs: a copy of NB empties
+a capacitor that EN low holds at VDD, and READY then rises at the next time that ENV is low, so
+no CLK edge comes while the bias and the detector settle. In the demodulator testbench
+(`signoff sim`, schematic) READY rises 1.32 us after EN at tt, 2.42 us at slow and 0.71 us at
+fast. A carrier in that time delays the first CLK edge.
+
+While EN is low every node of the macro rests at a rail or on a diode, with VS, VR and COMP at
+VDD and DATA and CLK low, so a testbench can start from a DC supply with EN low. The operating
+point of that state still needs ngspice's gmin stepping, which completes at every corner (failure
+note "Operating point with EN low still needs gmin stepping").
 
 ## Results
 
@@ -148,8 +155,17 @@ The leaf cells in `circuits/` hold only sg13_lv MOS, rhigh, cap_cmim and the kit
 wire loads, and no testbench places an ideal element in or between them. The figures of the
 whole-circuit testbenches are read by `tools/decode.py` from the waves of the same run, and a
 figure that counts absent events (false_edges) is printed only when that run also decoded a
-carrier burst. Two planted faults check that the sign-off catches slips: the hold timer with
-one timing resistor at half its length (must fail hold_reject) and the detector row drawn with
+carrier burst. ripple_idle counts DATA and CLK edges from the rise of EN, and COMP and ENV edges
+from 2 us after EN, once VS and VR lie within 5 mV of rest at slow.
+
+Three rows of the project's own stand beside the specification's in `signoff/ferdet.toml`:
+enable_decode (the current testbench starts from a DC supply with EN low and must decode the
+burst that follows, at every corner), power_up_edges (the whole receiver on a 1 us supply ramp
+with EN strapped high gives no DATA or CLK edge before its first burst, and decodes it) and
+startup_nb_peak (NB peaks at most 1.2 times its final level after EN).
+
+Two planted faults check that the sign-off catches slips: the hold timer with one timing
+resistor at half its length (must fail hold_reject) and the detector row drawn with
 one signal unit lost (must fail LVS).
 
 ## Layout of the project
