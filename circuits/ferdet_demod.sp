@@ -54,8 +54,10 @@ xc Y VSS cap_cmim w={side} l={side}
 * detector sinks' I/C. EN low holds READYC at VDD, where the copy draws nothing
 * one finger of the detector's sinks, which it tracks over corners better than a narrow copy
 xholdsink READYC NB VSS VSS sg13_lv_nmos w=2u l=2u
-* about 220 fF, for a hold of 1.4 us at tt and 2.2 us at slow from EN, before the frame at 2.8 us
-xholdc READYC VSS cap_cmim w=12u l=12u
+* about 220 fF, for a hold of 1.4 us at tt and 2.2 us at slow from EN, before the frame at 2.8 us.
+* it hangs from VDD, so READYC rises with the supply on a power-up with EN strapped high and the
+* hold runs in full there too
+xholdc VDD READYC cap_cmim w=12u l=12u
 xholdreset READYC EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 * long first stage, its input falls over about a microsecond
 xhold1 HOLDEND READYC VDD VSS ferdet_demod_inv length=2u

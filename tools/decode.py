@@ -220,7 +220,7 @@ def idle_figures(time, waves, case, level, output_start_s, inner_start_s=None):
 
 
 CASES = {"frame": "frame_random", "pulse_width": "pulse_width", "ripple_idle": "ripple_burst",
-         "burst": "enable_burst", "power_up": "enable_burst"}
+         "burst": "enable_burst", "power_up": "power_up_burst"}
 
 
 def main(argv=None):

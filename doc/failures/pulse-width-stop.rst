@@ -57,7 +57,16 @@ and the inputs that close its loop were 0.13 um long.
   stacked pull-up) is 0.5 um long, the pull-up twice as wide, and the input that sets the latch
   stays at 0.13 um. The demodulator testbench still decodes 19 of 19 bits at tt, slow and fast.
 
-SWEEP_AFTER2
+The same sweep on a copy of the deck with all three changes (the detector's wider well switch
+included, drawn and extracted) then completed at all 25 values, 0 stops against 4 before the
+first change and 1 after it. The uncut run of that deck (pulse_width, fast, 600 mV, signoff sim)
+decoded 32 of 32 bits. The demodulator's start-up hold capacitor was moved from VSS to VDD after
+this sweep, which changes nothing at these edges but does change the roundoff of the run, so
+the sign-off run of .ci/run is the later check.
+
+Every sweep ran the deck that sign-off assembles (detector and comparator extracted, other
+blocks as schematics), with ngspice on one thread, the supply set by editing the deck's vdd
+parameter.
 
 Earlier attempt
 ---------------

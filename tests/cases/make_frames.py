@@ -81,7 +81,10 @@ def main():
     # the first four bits alternate ones and zeros, the carrier duty of the random frame
     burst = PREAMBLE + [(1, 0.75), (0, 0.25)] + TRAILER
     write_case("enable_burst", burst, FRAME_START_S, len(PREAMBLE), 2,
-               "short burst after EN or power-up, at the carrier duty of the random frame")
+               "short burst after EN, at the carrier duty of the random frame")
+    # with EN strapped high the start-up time counts from the supply ramp, which ends at 1 us
+    write_case("power_up_burst", burst, 6e-6, len(PREAMBLE), 2,
+               "short burst after a supply ramp with EN strapped high")
 
 
 if __name__ == "__main__":
