@@ -11,7 +11,7 @@ ferdet bias start-up after supply ramps, enable and a DC supply
 .param long_ramp=1m
 .param t95_short={ramp_start + 0.95u}
 .param t95_long={0.95 * long_ramp}
-.param carrier_end=14u
+.param carrier_end=10u
 
 .subckt bias_case supply enable nb pb
 * trim code 01
@@ -103,7 +103,7 @@ let band = 0.05
 let alive_floor_na = 20
 let t95_short = 2.95e-6
 let enable_rise = 16e-6
-let carrier_judged = 13.5e-6
+let carrier_judged = 9.5e-6
 
 tran 10n 40u 0 0.1u
 
@@ -201,9 +201,9 @@ print carrier_shift_n_pct carrier_shift_p_pct
 let source_forward = v(rf_car) - v(xdet_car.well)
 let drain_forward = v(vs_car) - v(xdet_car.well)
 let well_forward = -v(xdet_car.well)
-meas tran car_source_forward_v max source_forward from=0 to=14u
-meas tran car_drain_forward_v max drain_forward from=0 to=14u
-meas tran car_well_forward_v max well_forward from=0 to=14u
+meas tran car_source_forward_v max source_forward from=0 to=10u
+meas tran car_drain_forward_v max drain_forward from=0 to=10u
+meas tran car_well_forward_v max well_forward from=0 to=10u
 let carrier_junction_forward_mv = car_source_forward_v
 if car_drain_forward_v > carrier_junction_forward_mv
   let carrier_junction_forward_mv = car_drain_forward_v

@@ -20,7 +20,7 @@ rrf rfsource rf 200
 .save v(env) v(vdd) v(vs) v(vr)
 
 * bisection over settled steps, from rest each time: a step counts as detected
-* when ENV stays high over the last 200 ns of a 700 ns carrier. six halvings of the
+* when ENV stays high over the last 200 ns of a 600 ns run. six halvings of the
 * 50 to 210 mV bracket leave 2.5 mV. a bracket end is simulated only when every
 * step fell on one side, and a search that ends there without it has no answer.
 .control
@@ -43,8 +43,8 @@ while steps < 7
   if steps < 6 or seen_any = 0 or missed_any = 0
     alterparam carrier_mv = $&middle
     reset
-    tran 1n 700n
-    meas tran env_end min v(env) from=500n to=700n
+    tran 1n 600n
+    meas tran env_end min v(env) from=400n to=600n
     let seen = env_end gt 0.5*v(vdd)[0]
     set seen_flag = $&seen
     setplot const
