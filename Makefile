@@ -58,7 +58,7 @@ CROSSINGS := ss_cold_high ff_hot_low ss_passives_fast ff_passives_slow
 # crossing corners, by hand outside CI
 # a missed row does not stop the later runs, but it fails the target at the end
 crossings:
-	@for bench in hold release threshold startup demod frame; do \
+	@for bench in hold release threshold startup demod current power_up frame; do \
 		for corner in $(CROSSINGS); do \
 			command="signoff sim crossings/ferdet.toml $$bench --corner $$corner"; \
 			[ $$bench = threshold ] && command="$$command --samples 0"; \

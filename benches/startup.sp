@@ -146,7 +146,7 @@ let above_en = time*(v(err_en) gt band)
 let above_car = time*(v(err_car) gt band)*(time lt carrier_judged)
 meas tran err_end_short find v(err_short) at=40u
 meas tran err_end_en find v(err_en) at=40u
-meas tran err_end_car find v(err_car) at=13.5u
+meas tran err_end_car find v(err_car) at=9.5u
 * a case inside the band from its start gets 0 rather than minus one time step
 let settle_ramp1us_us = 1e6*(vecmax(above_short) - t95_short)
 let settle_en_us = 1e6*(vecmax(above_en) - enable_rise)
@@ -188,10 +188,10 @@ end
 print nb_peak_ratio nb_peak_ramp_ratio
 
 * how far a 600 mV carrier moves the bias currents, against the reference without carrier
-meas tran car_ref_n find i(v.xrefcar.vcopy_n) at=13.5u
-meas tran car_ref_p find i(v.xrefcar.vcopy_p) at=13.5u
-meas tran plain_ref_n find i(v.xref.vcopy_n) at=13.5u
-meas tran plain_ref_p find i(v.xref.vcopy_p) at=13.5u
+meas tran car_ref_n find i(v.xrefcar.vcopy_n) at=9.5u
+meas tran car_ref_p find i(v.xrefcar.vcopy_p) at=9.5u
+meas tran plain_ref_n find i(v.xref.vcopy_n) at=9.5u
+meas tran plain_ref_p find i(v.xref.vcopy_p) at=9.5u
 let carrier_shift_n_pct = 100*(car_ref_n/plain_ref_n - 1)
 let carrier_shift_p_pct = 100*(car_ref_p/plain_ref_p - 1)
 print carrier_shift_n_pct carrier_shift_p_pct

@@ -76,9 +76,17 @@ xreadykeep READYK READYLB ENV ENVN VDD VSS ferdet_demod_pass length=1u
 xreadyclear READY DONEB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * enable and input buffer
-* ENV sits next to VSS in the gate, so MID is emptied by every burst before READY
 xenb ENB EN VDD VSS ferdet_demod_inv
-xenvb ENVB READY ENV VDD VSS ferdet_demod_nand
+
+* ENV gate, a nand of READY and ENV with ENV next to VSS, so every burst empties its stacked node
+xenvbna ENVB READY ENVMID VSS sg13_lv_nmos w=0.3u l=0.13u
+xenvbnb ENVMID ENV VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xenvbpa ENVB READY VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xenvbpb ENVB ENV VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+* holds the stacked node at VSS while READY is low. an operating point could leave it charged
+* between the two off devices, and ENV's first rise then diverged in ngspice
+xenvbhold ENVMID READYK VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xwenvmid ENVMID VSS cparasitic c=0.5f
 xenvp ENVP ENVB VDD VSS ferdet_demod_inv
 
 * edge delays

@@ -341,7 +341,11 @@ in the README's results section unless the row names a single run.
      - The pulse-width run at fast and 600 mV was traced (failure note "Pulse-width run stopped
        at COMP's rising edge"). COMP, closing the comparator's hysteresis loop through
        0.13 um devices and driving 0.13 um switches of the hold timer, left the rails first.
-       Those devices are now 0.5 um long. SWEEP_COUNTS
+       Those devices are now 0.5 um long, and then so is the loop of the demodulator's decision
+       latch, which the next trace put first. On a copy of the pulse-width deck cut at
+       24.05 us the stops over 25 supply values went from 4 to 1 and then to 0. A crossing stop
+       at the demodulator's ENV gate, a stacked node left charged, went from 1 to 0 of 25
+       (failure note "Hold testbench stopped at the demodulator's ENV gate").
      - the supply sweeps in that note, and every whole-circuit run of the sign-off run
    * - D2
      - The sign-off runs used 203 CPU-minutes on the machine that measured them, and 386 on a
@@ -361,7 +365,7 @@ in the README's results section unless the row names a single run.
        long, current-limited injector into NB that a copy of the core's current turns off
        (failure note "Bias overshot after EN").
      - startup prints nb_peak_ratio, held by the project's row startup_nb_peak (at most 1.2)
-       at every corner (NB_PEAK)
+       at every corner (1.056, 1.035 and 1.031 at tt, slow and fast)
    * - D4
      - With a DC supply and EN low, nodes of the detector, comparator and latches were set only
        by leakage, and the operating point failed.
@@ -411,7 +415,7 @@ in the README's results section unless the row names a single run.
      - A row may be listed as 'tool:' only where the short copy stops at no more than 3 of 25
        supply values, every completed value meets the row, and a row of the project's own runs
        the same testbench with the supply moved by 1e-4 relative in every CI run.
-     - TOOL_ROWS
+     - no row needed the route: every whole-circuit run of the sign-off run completed
    * - E5
      - Counting ENV from the end of the start-up timer hid the start-up pulses, and NB's peak had
        no limit.

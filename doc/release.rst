@@ -68,7 +68,7 @@ The first stage's averaging capacitor is removed. Both inputs pass through equal
 (w=0.5u l=8u) into the input pair's gate capacitance, which takes the sawtooth down before the
 pair. A falling-side hysteresis (a fifth of the tail switched onto the first stage's output
 while COMP is high) keeps COMP steady on the residue of the sawtooth and leaves the rising trip,
-and with it the threshold, alone. It measures 20, 17 and 27 mV at tt, slow and fast on the drawn
+and with it the threshold, alone. It measures 21, 18 and 28 mV at tt, slow and fast on the drawn
 comparator (core configuration, comparator_hysteresis), well below the rest offset, so VS can
 reach the falling trip without the assist. The tail (ten 2 um fingers, 2.5 uA at tt) and the
 second stage's sink (eight fingers) are sized for the drawn cell's wiring. A single wide finger
@@ -79,7 +79,7 @@ Slow-corner budget
 ------------------
 
 Figures from the release testbench at slow on the extracted detector and comparator (the
-sign-off run of .ci/run on commit 24259e4):
+sign-off run of .ci/run named in the README's results section):
 
 .. list-table::
    :header-rows: 1
@@ -89,19 +89,21 @@ sign-off run of .ci/run on commit 24259e4):
      - Bench phase
    * - Detector: cut to VS below VR (fire delay and pull-down)
      - 27.2
-     - 23.3
+     - 23.4
    * - Comparator: VS below VR to COMP at VDD/2 (filter, hysteresis, two stages)
-     - 27.1
-     - 24.9
+     - 29.6
+     - 27.8
    * - Release
-     - 54.3
-     - 48.2
+     - 56.7
+     - 51.1
 
-The same testbench gives 34.1 ns at tt and 20.9 ns at fast under 600 mV, and at slow 53.8 ns
-under 220 mV and 54.0 ns under 400 mV (single runs with signoff sim). The margin at slow is
-about 6 ns. The relation that binds it is the comparator's delay against its current: the
+The same run gives 35.3 ns at tt and 21.8 ns at fast under 600 mV. The margin at slow is
+about 3 ns. The relation that binds it is the comparator's delay against its current: the
 drawn cell's wiring added 13.6 ns at slow before the second stage and filters were resized
-(failure note "Comparator slower once drawn").
+(failure note "Comparator slower once drawn"), and the output inverter and hysteresis switch,
+lengthened to 0.5 um against the whole-circuit stops, added about 2.4 ns (failure note
+"Pulse-width run stopped at COMP's rising edge"). On commit 24259e4, before that change, single
+runs at slow gave 53.8 ns under 220 mV and 54.0 ns under 400 mV; they were not rerun.
 
 Review and what changed after it
 --------------------------------
