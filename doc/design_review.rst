@@ -176,13 +176,13 @@ single run with signoff sim.
    * - C7
      - A CLK pulse came 430 to 551 ns after EN at fast and 1.32 V, without carrier.
      - serious
-     - The demodulator passes ENV to its logic only once a long PMOS, independent of the bias,
-       has charged a capacitor after EN (0.31, 0.46 and 0.24 us at tt, slow and fast, demod
-       testbench), and ENV before that empties the capacitor again, so READY needs that time
-       without ENV. COMP and ENV themselves still pulse while NB overshoots during the bias's start
-       (listed in signoff/pending).
-     - ripple_idle counts DATA and CLK edges from the rise of EN and ENV edges from 1 us. The
-       startup testbench adds a supply ramp with a 600 mV carrier on the tank.
+     - The demodulator passes ENV to its logic only once a copy of NB has emptied a capacitor
+       that EN low holds at VDD, and READY rises only while ENV is low (1.32, 2.42 and 0.71 us
+       after EN at tt, slow and fast, demod testbench). The bias no longer overshoots (D3), and
+       the detector's well switch was widened so that COMP falls once after EN (E3).
+     - ripple_idle counts DATA and CLK edges from the rise of EN, and COMP and ENV edges from
+       2 us after EN (E5). power_up counts DATA and CLK edges on a supply ramp with EN strapped
+       high.
    * - C8
      - Whole-circuit runs stopped with "Timestep too small" in flips of the hold timer's
        Schmitt triggers. The Newton iteration of a 1 ns step diverged to NaN, and every
@@ -356,7 +356,8 @@ in the README's results section unless the row names a single run.
        burst, the threshold search runs six transients unless it ends at a bracket edge, the
        start-up ramps run in two transients with steps fitted to each, the hold testbench runs
        with a 5 ns maximum step, and the frames end once their last bit is captured.
-     - .ci/run prints the wall and CPU time of each sign-off run (CPU_FIGURE)
+     - .ci/run prints the wall and CPU time of each sign-off run (159.5 CPU-minutes in the final run,
+       9467 s user and 24 s system for signoff/ferdet.toml, 74 s and 7 s for signoff/core.toml)
    * - D3
      - NB overshot to 2.34 times its final level after EN at fast, and COMP pulsed without
        carrier.

@@ -54,11 +54,17 @@ note "Operating point with EN low still needs gmin stepping").
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` on a clean clone of commit 24259e4 (`signoff run
-signoff/ferdet.toml`, 1778 s wall and 12166 s user CPU on 8 cores, SIGNOFF FAIL). The detector
-and comparator are simulated as their extracted layouts, the other blocks as schematics. Corners
-are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives
-bcs).
+Figures from the sign-off run of `.ci/run` on a clean clone of commit b0a6c07, with an empty
+HOME. `signoff run signoff/ferdet.toml` took 1307 s wall and 9467 s user plus 24 s system CPU on
+8 cores, and its last line was `SIGNOFF OPEN ferdet (not signed off): 2 passed; open: spec; not
+applicable: logic, liberty, arcs, reference, rebuilt, goals`. The only
+row that failed is the model's, which is listed in signoff/pending. `signoff run
+signoff/core.toml` took 53 s wall and 74 s user plus 7 s system CPU and ended `SIGNOFF PASS`, so
+the sign-off runs used 159.5 CPU-minutes. A 2-core machine has not run it, and one of the slower
+machines seen here could need more than 120 minutes with 2 cores. The detector and
+comparator are simulated as their extracted layouts, the other blocks as schematics. Corners are
+tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives
+bcs). Every whole-circuit run completed at every corner.
 
 | Row of the specification | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -66,32 +72,45 @@ bcs).
 | no output edge, 100 mVpp ripple (edges) | 0 | 0 | 0 | 0 | met |
 | no output edge, 200 mVpp ripple, stretch (edges) | 0 | 0 | 0 | 0 | met |
 | frame under 100 mVpp ripple, 220 mV (bits) | 32 | 32 | 32 | 32 | met |
-| carrier-peak threshold (mV) | 70 to 170 | 116.3 | 99.9 | 137.6 | met |
-| threshold, mean ± 3 sigma of 30 seeds (mV) | 70 to 170 | 109.2 to 126.5 | 92.3 to 109.8 | 127.3 to 150.3 | met |
-| pulse-width frame, 220 and 600 mV (bits) | 32 | 32, 32 | 32, 32 | 32, stopped | stopped at fast 600 mV |
+| carrier-peak threshold (mV) | 70 to 170 | 118.8 | 101.3 | 141.3 | met |
+| threshold, mean ± 3 sigma of 30 seeds (mV) | 70 to 170 | 107.7 to 130.8 | 92.3 to 109.7 | 134.0 to 151.8 | met |
+| pulse-width frame, 220 and 600 mV (bits) | 32 | 32, 32 | 32, 32 | 32, 32 | met |
 | hold timer, 40 ns glitches passed | 0 | 0 | 0 | 0 | met |
 | hold timer, 120 ns pulses lost | 0 | 0 | 0 | 0 | met |
-| release from a 600 mV carrier (ns) | at most 60 | 34.1 | 54.3 | 20.9 | met |
-| supply current, 220 and 600 mV, extracted core (uA) | at most 25 | 9.22, 13.84 | | | met |
-| bias settling after power-up, EN and a carrier on the ramp (us) | at most 10 | 1.64 | 2.88 | 1.04 | met |
+| release from a 600 mV carrier (ns) | at most 60 | 35.3 | 56.7 | 21.8 | met |
+| supply current, 220 and 600 mV, extracted core (uA) | at most 25 | 9.35, 13.84 | | | met |
+| bias settling after power-up, EN and a carrier on the ramp (us) | at most 10 | 1.49 | 3.06 | 1.10 | met |
 | model against transistor threshold | 10 mV | | | | not built |
 
-In the sign-off run of commit 24259e4 the pulse-width run at fast and 600 mV stopped in ngspice
-at 24.04 us ('Timestep too small'). The same run completed in the sign-off run of commit b8507f4
-(32 of 32 bits), whose only circuit difference is the demodulator's start-up hold. A saved run
-put the stop on a NaN solution at the comparator's first edge of a burst, with the node between
-the start-up hold's two stacked devices left floating; the device that returns the NaN was not
-found (failure note "Pulse-width run stopped on a NaN solution"). A reordered stack let that run decode 32 of 32 bits in a single run
-(commit b7becb0), but its sign-off run stopped every whole-circuit run at slow at 0.988 us, so it
-was reverted. The row stays in signoff/pending. The earlier b8507f4 run also failed ripple_idle (3 to 7 edges after EN),
-which has since been mended.
+Rows of the project's own:
 
-Over 30 seeds at tt (schematic, signoff sim threshold) the threshold's sigma is 4.06 mV. Four
-times the area of the comparator's input pair (w=10u l=4u) gives 3.67 mV, and four times the area
-of the detector's four sinks (w=4u l=4u) 3.55 mV, so the input pair and the sinks each set about
-a quarter to a third of the variance (each sigma is known to about 13 % from 30 samples), and the
-rest comes from the devices left unchanged (diode units, clamp, sensors). The sink run also moved
-the nominal threshold by 8 mV, because the kit's NMOS threshold depends on finger width.
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| enable_decode, bits of the burst after EN from a DC supply | at least 2 | 2 | 2 | 2 |
+| power_up_edges, DATA and CLK edges before the burst on a 1 us ramp | 0 | 0 | 0 | 0 |
+| startup_nb_peak, NB's peak over its final level after EN | at most 1.2 | 1.056 | 1.035 | 1.031 |
+
+The same run prints, among others, these figures. The pulse-width frame reads every extreme
+pulse on the right side of the 52:48 decision point, with the smallest margin a 35 % '0' at
+600 mV and slow (7.6 % of the bit) and a 65 % '1' at 220 mV and fast (9.6 %). COMP rises once
+per burst in every frame. With EN low the macro draws 0.002, 0.020 and 0.38 uA at slow, tt and
+fast (current testbench, before EN rises). At fast most of that is the leakage of the
+comparator's second-stage sink against its off-state pull-up.
+
+Whole-circuit runs used to stop in ngspice ('Timestep too small') where one Newton attempt
+diverged at a fast edge. Traces of the stopped runs put the first diverging node on COMP, whose
+loop through the comparator's hysteresis ran through 0.13 um devices, and then on the
+demodulator's decision latch. Those loops are now 0.5 um long. On a copy of the pulse-width deck
+at fast and 600 mV cut at 24.05 us, the stops over 25 supply values within ±1.2e-4 fell from 4
+to 1 and then to 0 (failure note "Pulse-width run stopped at COMP's rising edge").
+
+On an earlier revision of the circuits, not repeated since, 30 seeds at tt (schematic, signoff
+sim threshold) gave the threshold a sigma of 4.06 mV. Four times the area of the comparator's
+input pair (w=10u l=4u) gave 3.67 mV, and four times the area of the detector's four sinks (w=4u
+l=4u) 3.55 mV, so the input pair and the sinks each set about a quarter to a third of the
+variance (each sigma is known to about 13 % from 30 samples), and the rest comes from the devices
+left unchanged (diode units, clamp, sensors). The sink run also moved the nominal threshold by
+8 mV, because the kit's NMOS threshold depends on finger width.
 
 ## Drawn core
 
@@ -103,8 +122,8 @@ with every other block as its schematic.
 
 | Cell | Area (um²) | Wiring (fF) |
 |---|---|---|
-| ferdet_detector | 1888.6 | 75.8 |
-| ferdet_comparator | 595.3 | 56.1 |
+| ferdet_detector | 1888.6 | 76.4 |
+| ferdet_comparator | 595.3 | 61.6 |
 
 The areas are CELL.area_um2 of the sign-off run of `signoff/core.toml` in .ci/run, and the
 wiring is the extracted capacitance of each cell (CELL.wiring_fF). The pictures are written from
