@@ -7,8 +7,8 @@
 * NB and PB are left open because nothing here draws a bias current.
 
 * input inverter
-* it only drives the rise timer switches. 0.5 um long, so its edge lasts longer than the
-* comparator's and a time step across COMP's edge does not throw in_bar far past the rails
+* it only drives the rise timer switches. 0.5 um long, because at 0.13 um a time step across
+* COMP's edge let Newton throw in_bar hundreds of volts past the rails
 XMNIN in_bar IN VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
 * twice the nmos width for a balanced edge
 XMPIN in_bar IN VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1
