@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/ferdet.toml
 FRAME_RUNS := build/signoff/ferdet.sim.frame/spec/frame
 
-.PHONY: all setup tables cases channel test frame signoff lock clean
+.PHONY: all setup tables cases channel test frame model plots signoff lock clean
 
 all: tables cases channel
 
@@ -29,6 +29,16 @@ frame: setup layout
 	for log in $(FRAME_RUNS)/*/post.log; do \
 		[ -f $$log ] && echo "$$(basename $$(dirname $$log)):" && sed 's/^/  /' $$log; \
 	done; exit $$status
+
+# the model testbench at every corner: block runs, the link model and the transistor threshold
+model: layout
+	signoff sim $(CONFIG) model
+
+# the datasheet's plots, from a sign-off run of $(CONFIG) (RUN=its folder, COMMIT=its commit)
+plots: setup
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || \
+		$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plots.py $(or $(RUN),build/signoff/ferdet) $(COMMIT)
 
 signoff: layout
 	signoff run signoff/core.toml; status=$$?; signoff run $(CONFIG) || status=1; exit $$status
@@ -58,7 +68,7 @@ CROSSINGS := ss_cold_high ff_hot_low ss_passives_fast ff_passives_slow
 # crossing corners, by hand outside CI
 # a missed row does not stop the later runs, but it fails the target at the end
 crossings:
-	@for bench in hold release threshold startup demod current power_up frame; do \
+	@for bench in hold release threshold startup demod current power_up model frame; do \
 		for corner in $(CROSSINGS); do \
 			command="signoff sim crossings/ferdet.toml $$bench --corner $$corner"; \
 			[ $$bench = threshold ] && command="$$command --samples 0"; \
