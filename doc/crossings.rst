@@ -268,6 +268,44 @@ of 90 ns. Those three figures of the table come from that rerun.
      - 220.9, 156.1
      - 271.0, 198.3
 
+Link model
+----------
+
+The model testbench was run at each crossing on commit 0b41ee9 (the working files differed
+from it in documents and one comment), with ``signoff sim
+crossings/ferdet.toml model --corner CROSSING -j 1 --out build/crossings/model_CROSSING``, all
+four at once. Its transistor threshold is the threshold testbench's own bisection, with the
+600 ns steps that came after commit 79ed5b4, so it also renews the threshold at the crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Model (mV)
+     - Transistors (mV)
+     - Difference (mV)
+     - log10 bit-error probability at 220 mV, model estimate
+   * - ss_cold_high
+     - 105.0
+     - 103.75
+     - 1.2
+     - -22100
+   * - ff_hot_low
+     - 136.3
+     - 138.75
+     - 2.5
+     - -8090
+   * - ss_passives_fast
+     - 111.1
+     - 108.75
+     - 2.3
+     - -23230
+   * - ff_passives_slow
+     - 133.1
+     - 131.25
+     - 1.9
+     - -12920
+
 Runs
 ----
 

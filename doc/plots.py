@@ -104,13 +104,14 @@ def threshold_plot(table, run, source):
 
 def error_plot(run, source):
     fig, axis = plt.subplots(figsize=(6, 3.6))
-    amplitudes = np.linspace(0.08, 0.24, 65)
+    amplitudes = np.linspace(0.09, 0.17, 161)
     for corner, model in models(run).items():
         for ripple, style in ((False, "-"), (True, ":")):
             log10 = model.log10_error_probability(amplitudes, ripple)
             label = f"{corner}, {'100 mVpp ripple' if ripple else 'no ripple'}"
             axis.plot(amplitudes * 1e3, log10, style, color=COLOURS[corner], label=label)
     axis.axhline(-9, color="grey", linestyle="--", linewidth=1)
+    axis.set_title("link model; below -40 off the scale, at 220 mV below -7900 at every corner", fontsize=8)
     axis.set_xlabel("carrier peak at RF (mV)")
     axis.set_ylabel("log10 bit-error probability")
     axis.set_ylim(-40, 0.5)
@@ -131,7 +132,7 @@ def share_plot(run, source):
                     raise InputError(f"pulse_width at {corner} and {carrier} mV printed no share_{key}_pct")
                 axis.plot(place + (index - 1) * 0.2, share, "o", color=COLOURS[corner],
                           label=corner if place == 0 else None)
-        axis.axhline(DECISION_PCT, color="black", linewidth=1)
+        axis.axhline(DECISION_PCT, color="black", linewidth=1, label="decision point" if carrier == 220 else None)
         axis.set_xticks(range(len(EXTREMES)), [name for _, name in EXTREMES], fontsize=8)
         axis.set_title(f"{carrier} mV carrier", fontsize=9)
         axis.grid(axis="y", alpha=0.3)
@@ -152,10 +153,11 @@ def current_plot(table, run, source):
             axis.bar(place, current * 1e6, bottom=bottom, color=f"C{index}", label=block if place == 0 else None)
             bottom += current * 1e6
         axis.bar(place, total - bottom, bottom=bottom, color="lightgrey",
-                 label="demodulator, edges and carrier" if place == 0 else None)
+                 label="added by the carrier: clamp, release assist, switching" if place == 0 else None)
     axis.axhline(25, color="grey", linestyle="--", linewidth=1)
     axis.set_xticks(range(len(totals)), labels)
     axis.set_ylabel("supply current at tt (uA)")
+    axis.set_title("blocks at rest from the model testbench; the rest up to the current testbench's total", fontsize=8)
     axis.legend(fontsize=7, loc="upper left")
     fig.tight_layout()
     save(fig, "current", source)

@@ -43,7 +43,7 @@ def sawtooth_k(sink_current, capacitance, n, temp_c, period=1 / CARRIER_HZ):
 
 
 def sawtooth_term(k):
-    # mean of VS over the cycle, above the level whose diode current matches the sink, for an
+    # how far the mean of VS over the cycle lies below n*U_T*ln I0(a), in units of n*U_T, for an
     # exponential diode that conducts only at the crest: k/2 - ln(k/(1 - exp(-k))), k^2/24 for small k
     if k < 1e-4:
         return k * k / 24

@@ -54,17 +54,16 @@ note "Operating point with EN low still needs gmin stepping").
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` on a clean clone of commit b0a6c07, with an empty
-HOME. `signoff run signoff/ferdet.toml` took 1307 s wall and 9467 s user plus 24 s system CPU on
-8 cores, and its last line was `SIGNOFF OPEN ferdet (not signed off): 2 passed; open: spec; not
-applicable: logic, liberty, arcs, reference, rebuilt, goals`. The only
-row that failed is the model's, which is listed in signoff/pending. `signoff run
-signoff/core.toml` took 53 s wall and 74 s user plus 7 s system CPU and ended `SIGNOFF PASS`, so
-the sign-off runs used 159.5 CPU-minutes. A 2-core machine has not run it, and one of the slower
-machines seen here could need more than 120 minutes with 2 cores. The detector and
-comparator are simulated as their extracted layouts, the other blocks as schematics. Corners are
-tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives
-bcs). Every whole-circuit run completed at every corner.
+Figures from the sign-off run of `.ci/run` on a clean clone of commit 0b41ee9, with an empty
+HOME. `signoff run signoff/ferdet.toml` took 1316 s wall and 9852 s user plus 32 s system CPU on
+8 cores, and its last line was `SIGNOFF PASS ferdet: 3 passed; not applicable: logic, liberty,
+arcs, reference, rebuilt, goals`. `signoff run signoff/core.toml` took 62 s wall and 88 s user
+plus 8 s system CPU and ended `SIGNOFF PASS`, so the sign-off runs used 166.3 CPU-minutes. A
+2-core machine has not run it, and one of the slower machines seen here could need more than 120
+minutes with 2 cores. The detector and comparator are simulated as their extracted layouts, the
+other blocks as schematics. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs)
+and fast (ff, 1.32 V, 70 C, passives bcs). Every whole-circuit run completed at every corner.
+The [datasheet](doc/datasheet.md) gives the electrical characteristics from the same run.
 
 | Row of the specification | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -80,7 +79,14 @@ bcs). Every whole-circuit run completed at every corner.
 | release from a 600 mV carrier (ns) | at most 60 | 35.3 | 56.7 | 21.8 | met |
 | supply current, 220 and 600 mV, extracted core (uA) | at most 25 | 9.35, 13.84 | | | met |
 | bias settling after power-up, EN and a carrier on the ramp (us) | at most 10 | 1.49 | 3.06 | 1.10 | met |
-| model against transistor threshold | 10 mV | | | | not built |
+| model against transistor threshold, difference (mV) | at most 10 | 2.9 | 3.0 | 1.6 | met |
+| model bit-error probability at 220 mV, stretch | below 1e-9 | 10^-22505 | 10^-22614 | 10^-8017 | met |
+
+The model rows come from the model testbench, which runs the threshold testbench's blocks at
+each corner, feeds the link model (`model/link.py`) from them and runs the threshold bisection
+for the comparison. Its bit-error figure is an estimate, because its noise comes from `.noise`
+at rest, and it lies far below the range of a double, so `signoff` reads the printed value (for
+example `ber_220mv = 2.63e-8017` at fast) as 0.
 
 Rows of the project's own:
 
@@ -150,7 +156,7 @@ The project needs these tools, which the chip machine image carries:
 - KLayout, with its Python module in `$PYTHON_EXE`, and gdstk, which `make layout` installs with
   pip when it is missing.
 - Python 3 with NumPy and pytest, which `make test` and `make frame` install with pip when they
-  are missing.
+  are missing, and Matplotlib for `make plots`, which installs it the same way.
 
 On a fresh machine, from the project's root:
 
@@ -164,12 +170,18 @@ comparator. `make layout` writes the GDS of the drawn cells to build/gds. `make 
 the kit's lv devices into gm/ID tables and the PMOS diode's slope factor (build/sizing). `make
 cases` and `make channel` rewrite the generated testbench inputs, which are committed. `make
 signoff` runs both sign-off configurations, as CI does, and `make crossings` runs each block's
-testbench and the whole frame at the four crossing corners (see Crossing corners).
+testbench, the model testbench and the whole frame at the four crossing corners (see the
+record "Crossing corners" in doc/). `make model` runs the model testbench at every corner, and
+`make plots RUN=folder COMMIT=hash` writes the datasheet's plots from a sign-off run's folder.
+`python3 -m tools.area circuits/ferdet_hold.sp ferdet_hold` prints a block's device area.
 
 ## How the figures stay honest
 
 `signoff` itself supplies the kit's models for each corner and the leaf cells' netlists, so a
 testbench cannot run at another corner or on another circuit than the one that it reports.
+The model testbench is a command that runs its own decks, but each of them includes the
+header and netlist that `signoff` writes for that corner and run, and it runs the threshold
+testbench's own deck for the transistor figure that it compares with.
 The leaf cells in `circuits/` hold only sg13_lv MOS, rhigh, cap_cmim and the kit's cparasitic
 wire loads, and no testbench places an ideal element in or between them. The figures of the
 whole-circuit testbenches are read by `tools/decode.py` from the waves of the same run, and a
@@ -183,9 +195,20 @@ burst that follows, at every corner), power_up_edges (the whole receiver on a 1 
 with EN strapped high gives no DATA or CLK edge before its first burst, and decodes it) and
 startup_nb_peak (NB peaks at most 1.2 times its final level after EN).
 
-Two planted faults check that the sign-off catches slips: the hold timer with one timing
-resistor at half its length (must fail hold_reject) and the detector row drawn with
-one signal unit lost (must fail LVS).
+Three planted faults check that the sign-off catches slips: the hold timer with one timing
+resistor at half its length (must fail hold_reject), the detector row drawn with one signal
+unit lost (must fail LVS), and the replica written and drawn with four half units instead of
+ten (must fail threshold, because VR then rests only n·U_T·ln 2 above VS). In the sign-off run
+named above it failed threshold at slow with 61.25 mV. CI runs that fault on the threshold row
+alone, so the model testbench was run on a patched copy of commit 0b41ee9 outside CI (`signoff
+sim signoff/ferdet.toml model`). There the fault moved the model's threshold from 121.7, 104.2
+and 142.8 mV to 73.6, 63.2 and 87.9 mV at tt, slow and fast, against 71.25, 61.25 and 88.75 mV
+on the transistors, and the slope factor that the model reads from the rest offset, on the
+premise of a 1:5 replica, fell to 0.54 to 0.59, below the physical bound of 1.
+
+ferdet has no clocked logic: EN and TRIM are static pins, and the demodulator's few registers
+are transistors inside its block. So the project has no logic testbench, logic fault or
+OpenROAD flow.
 
 ## Layout of the project
 
@@ -195,8 +218,10 @@ layout/       the drawing script of the detector pair and comparator
 benches/      testbench decks, the shared reader and tank model (channel.inc, from channel.py)
 sizing/       gm/ID and slope-factor sweeps of the kit's devices
 tests/        tests of the measurement code, frames written by make_frames.py, planted faults
-tools/        the decoder of DATA and CLK used by the frame testbenches
+tools/        the decoder of DATA and CLK used by the frame testbenches, the device-area estimate
+model/        the link model, its testbench (python3 -m model.bench) and the decks that it runs
 signoff/      the sign-off configurations, the locked limits and the pending list
 crossings/    the configuration of the crossing corners, run by hand
-doc/          design note on the release, design review, crossings, notes on design failures
+doc/          datasheet and its plot script, design note on the release, design review, crossings,
+              notes on design failures
 ```
