@@ -59,7 +59,11 @@ HOME. `signoff run signoff/ferdet.toml` took 1316 s wall and 9852 s user plus 32
 8 cores, and its last line was `SIGNOFF PASS ferdet: 3 passed; not applicable: logic, liberty,
 arcs, reference, rebuilt, goals`. `signoff run signoff/core.toml` took 62 s wall and 88 s user
 plus 8 s system CPU and ended `SIGNOFF PASS`, so the sign-off runs used 166.3 CPU-minutes. A
-2-core machine has not run it, and one of the slower machines seen here could need more than 120
+second `.ci/run` on a clean clone of commit a39448e, which changes only documents, ended `SIGNOFF
+PASS` on both configurations with the same figures, but took 1504 s wall and 11261 s user plus
+37 s system CPU for ferdet and 56 s wall and 82 s CPU for core, 189.7 CPU-minutes in all. Every
+testbench took 10 to 25 % longer on the same machine, so the budget of 170 CPU-minutes is met
+on some runs and missed on others (signoff/pending). A 2-core machine has not run it, and one of the slower machines seen here could need more than 120
 minutes with 2 cores. The detector and comparator are simulated as their extracted layouts, the
 other blocks as schematics. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs)
 and fast (ff, 1.32 V, 70 C, passives bcs). Every whole-circuit run completed at every corner.
