@@ -102,11 +102,11 @@ def log10_q_function(x):
     return (-x * x / 2 - math.log(x * math.sqrt(2 * math.pi)) + math.log(series)) / math.log(10)
 
 
-def error_probability(margin, sigma):
-    # one decision, gaussian noise of sigma against a margin
+def log10_error_probability(margin, sigma):
+    # one decision, gaussian noise of sigma against a margin, as log10 because it underflows
     if not sigma > 0:
         raise ValueError(f"noise sigma must be positive, not {sigma}")
-    return q_function(margin / sigma)
+    return log10_q_function(margin / sigma)
 
 
 @dataclass

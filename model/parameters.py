@@ -108,12 +108,13 @@ class Model:
 
     def log10_error_probability(self, amplitudes, ripple=False):
         """log10 of the bit-error probability of one carrier decision at each amplitude, without or with ripple."""
-        rise, fall = self.residue() if ripple else (0.0, 0.0)
+        # a residue that never leaves its level in one direction gives that margin nothing
+        rise, fall = (max(0.0, excursion) for excursion in self.residue()) if ripple else (0.0, 0.0)
         sigma = self.sigma()
         carrier = link.carrier_margin(self.detector, self.comparator, amplitudes) - fall
         rest = link.rest_margin(self.detector, self.comparator) - rise
-        return np.array([link.log10_sum(link.log10_q_function(margin / sigma), link.log10_q_function(rest / sigma))
-                         for margin in carrier])
+        return np.array([link.log10_sum(link.log10_error_probability(margin, sigma),
+                                        link.log10_error_probability(rest, sigma)) for margin in carrier])
 
     def figures(self, carrier):
         threshold = self.threshold()

@@ -114,12 +114,14 @@ def test_slower_decision_and_comparator_trip_move_the_threshold_the_right_way():
 # bit-error probability
 
 def test_error_probability_of_a_known_margin():
-    assert link.error_probability(6e-3, 1e-3) == pytest.approx(9.8659e-10, rel=1e-3)
-    assert link.error_probability(3e-3, 1e-3) == pytest.approx(1.3499e-3, rel=1e-3)
-    assert link.error_probability(0.0, 1e-3) == pytest.approx(0.5)
-    assert link.error_probability(-6e-3, 1e-3) == pytest.approx(1 - 9.8659e-10)
+    def probability(margin, sigma):
+        return 10 ** link.log10_error_probability(margin, sigma)
+    assert probability(6e-3, 1e-3) == pytest.approx(9.8659e-10, rel=1e-3)
+    assert probability(3e-3, 1e-3) == pytest.approx(1.3499e-3, rel=1e-3)
+    assert probability(0.0, 1e-3) == pytest.approx(0.5)
+    assert probability(-6e-3, 1e-3) == pytest.approx(1 - 9.8659e-10)
     with pytest.raises(ValueError):
-        link.error_probability(1e-3, 0.0)
+        link.log10_error_probability(1e-3, 0.0)
 
 
 def test_log10_q_function_is_continuous_and_right_past_underflow():
