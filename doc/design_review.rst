@@ -356,8 +356,9 @@ in the README's results section unless the row names a single run.
        burst, the threshold search runs six transients unless it ends at a bracket edge, the
        start-up ramps run in two transients with steps fitted to each, the hold testbench runs
        with a 5 ns maximum step, and the frames end once their last bit is captured.
-     - .ci/run prints the wall and CPU time of each sign-off run (159.5 CPU-minutes in the final run,
-       9467 s user and 24 s system for signoff/ferdet.toml, 74 s and 7 s for signoff/core.toml)
+     - .ci/run prints the wall and CPU time of each sign-off run (159.5 CPU-minutes on commit
+       b0a6c07, before the model testbench; 166.3, 189.7 and 175.7 on commits 0b41ee9, a39448e
+       and cfb5f11, which carry it)
    * - D3
      - NB overshot to 2.34 times its final level after EN at fast, and COMP pulsed without
        carrier.
@@ -388,7 +389,8 @@ in the README's results section unless the row names a single run.
        would pass 120 minutes.
      - serious
      - The budget is 170 CPU-minutes on the machine that runs CI. The 2-core risk stands and
-       is recorded here.
+       is recorded here. With the model testbench the budget held on one of three runs of the
+       same circuits, so it stands in signoff/pending (ci_cpu_budget).
      - .ci/run prints the CPU time
    * - E2
      - A kick armed only by leakage left the zero state a solution with EN strapped high on a

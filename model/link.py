@@ -218,6 +218,15 @@ def carrier_source(detector, amplitudes, time):
     return source, slope
 
 
+def runge_kutta(derivative, time, state, step):
+    """One fourth-order Runge-Kutta step of d(state)/dt = derivative(time, state)."""
+    k1 = derivative(time, state)
+    k2 = derivative(time + step / 2, state + step / 2 * k1)
+    k3 = derivative(time + step / 2, state + step / 2 * k2)
+    k4 = derivative(time + step, state + step * k3)
+    return state + step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+
+
 def carrier_step(detector, comparator, amplitudes, end=None, steps_per_cycle=None):
     """VS from rest through the carrier step, and the comparator's view of VS - VR.
 
@@ -229,30 +238,24 @@ def carrier_step(detector, comparator, amplitudes, end=None, steps_per_cycle=Non
     step = 1 / (CARRIER_HZ * (steps_per_cycle or STEPS_PER_CYCLE))
     count = int(round(end / step))
     first, second = comparator.poles
-    rate = np.array([2 * math.pi * first, 2 * math.pi * second])
-    vs = np.full(amplitudes.shape, detector.vs_rest)
-    stage = np.full((2,) + amplitudes.shape, detector.vs_rest - detector.vr_rest)
+    rate = (2 * math.pi * first, 2 * math.pi * second)
+    # rows: VS, then the comparator's first and second pole
+    state = np.stack([np.full(amplitudes.shape, detector.vs_rest)]
+                     + [np.full(amplitudes.shape, detector.vs_rest - detector.vr_rest)] * 2)
     times = np.arange(count + 1) * step
-    seen_vs = np.empty((count + 1,) + amplitudes.shape)
-    seen = np.empty((count + 1,) + amplitudes.shape)
-    seen_vs[0], seen[0] = vs, stage[1]
+    path = np.empty((count + 1,) + state.shape)
+    path[0] = state
 
-    def derivative(time, vs, stage):
+    def derivative(time, state):
+        vs, inner, outer = state
         source, source_slope = carrier_source(detector, amplitudes, time)
-        difference = vs - detector.vr_rest
-        return (detector.slope(vs, source, source_slope),
-                np.stack([rate[0] * (difference - stage[0]), rate[1] * (stage[0] - stage[1])]))
+        return np.stack([detector.slope(vs, source, source_slope),
+                         rate[0] * (vs - detector.vr_rest - inner), rate[1] * (inner - outer)])
 
     for index in range(count):
-        time = times[index]
-        k1 = derivative(time, vs, stage)
-        k2 = derivative(time + step / 2, vs + step / 2 * k1[0], stage + step / 2 * k1[1])
-        k3 = derivative(time + step / 2, vs + step / 2 * k2[0], stage + step / 2 * k2[1])
-        k4 = derivative(time + step, vs + step * k3[0], stage + step * k3[1])
-        vs = vs + step / 6 * (k1[0] + 2 * k2[0] + 2 * k3[0] + k4[0])
-        stage = stage + step / 6 * (k1[1] + 2 * k2[1] + 2 * k3[1] + k4[1])
-        seen_vs[index + 1], seen[index + 1] = vs, stage[1]
-    return times, seen_vs, seen
+        state = runge_kutta(derivative, times[index], state, step)
+        path[index + 1] = state
+    return times, path[:, 0], path[:, 2]
 
 
 def threshold(detector, comparator, decision, low=0.03, high=0.25, points=221):
@@ -281,16 +284,13 @@ def steady_source(detector, amplitudes, time):
 def one_cycle(detector, amplitudes, start, steps_per_cycle):
     """VS over one cycle of a steady carrier from a given start, one row per step."""
     step = 1 / (CARRIER_HZ * steps_per_cycle)
-    vs = start.copy()
-    path = [vs]
+
+    def derivative(time, vs):
+        return detector.slope(vs, *steady_source(detector, amplitudes, time))
+
+    path = [start.copy()]
     for index in range(steps_per_cycle):
-        time = index * step
-        k1 = detector.slope(vs, *steady_source(detector, amplitudes, time))
-        k2 = detector.slope(vs + step / 2 * k1, *steady_source(detector, amplitudes, time + step / 2))
-        k3 = detector.slope(vs + step / 2 * k2, *steady_source(detector, amplitudes, time + step / 2))
-        k4 = detector.slope(vs + step * k3, *steady_source(detector, amplitudes, time + step))
-        vs = vs + step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
-        path.append(vs)
+        path.append(runge_kutta(derivative, index * step, path[-1], step))
     return np.array(path)
 
 
