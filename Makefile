@@ -61,19 +61,43 @@ layout-setup:
 layout: layout-setup
 	$(LAYOUT_PYTHON) layout/ferdet_core.py
 
-CROSSINGS := ss_cold_high ff_hot_low ss_passives_fast ff_passives_slow
+CROSSINGS := ss_cold_high,ff_hot_low,ss_passives_fast,ff_passives_slow
 
 .PHONY: crossings
 
-# crossing corners, by hand outside CI
+# crossing corners, by hand outside CI, without the mismatch rows
 # a missed row does not stop the later runs, but it fails the target at the end
 crossings:
-	@for bench in hold release threshold startup demod current power_up model frame; do \
-		for corner in $(CROSSINGS); do \
-			command="signoff sim crossings/ferdet.toml $$bench --corner $$corner"; \
-			[ $$bench = threshold ] && command="$$command --samples 0"; \
-			command="$$command -j 1 --out build/crossings/$${bench}_$$corner"; \
-			echo "$$command"; \
-			$$command || status=1; \
-		done; \
+	@for bench in hold release threshold startup demod current power_up model frame pulse_width; do \
+		command="signoff sim crossings/ferdet.toml $$bench --corner $(CROSSINGS) --samples 0"; \
+		command="$$command -j $(CORES) --out build/crossings/$$bench"; \
+		echo "$$command"; \
+		$$command || status=1; \
 	done; exit $${status:-0}
+
+CORES ?= 8
+CHARACTERISATION := characterisation/ferdet.toml
+TRIM_CODES := 00 01 10 11
+
+.PHONY: characterise
+
+# the characterisation, by hand outside CI, recorded in doc/characterisation.rst
+# a failed run does not stop the later runs, but it fails the target at the end.
+# --samples 0 keeps the sign-off's mismatch rows out of the plain runs
+characterise: setup layout
+	@run() { \
+		folder=$$1; shift; \
+		echo "signoff sim $(CHARACTERISATION) $$* -j $(CORES) --out build/characterisation/$$folder"; \
+		signoff sim $(CHARACTERISATION) "$$@" -j $(CORES) --out build/characterisation/$$folder || status=1; \
+	}; \
+	run hold_time hold_time; \
+	run pulse_width_seeds pulse_width --corner slow --at carrier_mv=600; \
+	for code in $(TRIM_CODES); do \
+		trim="--at trim1=$${code%?} --at trim0=$${code#?}"; \
+		run trim_$${code}_threshold threshold --samples 0 $$trim; \
+		run trim_$${code}_current current --corner tt --samples 0 $$trim; \
+		run trim_$${code}_release release --corner tt --samples 0 $$trim; \
+	done; \
+	run pulse_width_1000 pulse_width --corner slow --samples 0 --at carrier_mv=1000; \
+	$(PYTHON) doc/characterisation.py || status=1; \
+	exit $${status:-0}

@@ -190,6 +190,9 @@ xloadclk clk_load demod_clk vdd 0 sg13g2_inv_1
 .meas tran lag_in_fall integ v(in) from=680n to=900n
 .meas tran lag_out_fall integ v(out) from=680n to=900n
 .meas tran delay_fall_ns param='(lag_out_fall - lag_in_fall) / vdd * 1e9'
+* both timers' delays under one name, so that one row holds each of them
+.meas tran hold_time_ns param='delay_rise_ns'
+.meas tran hold_time_ns param='delay_fall_ns'
 
 * mean current of the timer over the run
 .meas tran idd_hold avg i(vhold) from=0 to=15850n

@@ -1,11 +1,18 @@
 ferdet release
 .param carrier_mv=600
 .param tcut=2.5u
+.param trim0=1 trim1=0
 
 vsupply vdd 0 {vdd}
 venable en 0 {vdd}
-rtrim1 trim1 0 1k
-xbias vdd 0 en vdd trim1 nb pb ferdet_bias
+* trim code, each pin through 1k to the supply node or to ground
+etrim0 trim0_rail 0 vdd 0 {trim0}
+rtrim0 trim0_rail trim0 1k
+etrim1 trim1_rail 0 vdd 0 {trim1}
+rtrim1 trim1_rail trim1 1k
+* the bias cell's own supply current
+vbias vdd vdd_bias 0
+xbias vdd_bias 0 en trim0 trim1 nb pb ferdet_bias
 
 * two detector and comparator pairs from 200 ohm sources, on from 1 us. the first carrier is
 * cut at an upward zero crossing, a quarter period after the last trough, the second right after
@@ -28,7 +35,7 @@ xcmpcrest vdd 0 en vscrest vrcrest nb pb compcrest ferdet_comparator
 xloadcrest ldcrest compcrest vdd 0 sg13g2_inv_1
 
 .save v(vdd) v(compzero) v(compcrest) v(vszero) v(vrzero) v(vscrest) v(vrcrest) v(rfzero)
-.save v(xdetzero.well) i(vrfdc)
+.save v(xdetzero.well) i(vrfdc) i(vbias)
 
 * the release counts only for a receiver that saw the carrier: COMP must stay high over the
 * last 200 ns of it, or no release figure is printed and the row fails
@@ -75,6 +82,11 @@ meas tran irf_off avg i(vrfdc) from=0.7u to=0.95u
 let tank_ua = -irf_on*1e6/2
 let clamp_ua = (irf_off - irf_on)*1e6/2
 print offset_mv clamp_mv tank_ua clamp_ua
+
+* supply current of the bias cell at rest, its two core branches and a few nA of start-up
+meas tran bias_supply_a avg i(vbias) from=0.7u to=0.95u
+let bias_supply_na = bias_supply_a*1e9
+print bias_supply_na
 
 * forward bias of the signal diode's junctions to its switched well
 let source_forward = v(rfzero) - v(xdetzero.well)

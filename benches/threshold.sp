@@ -1,10 +1,14 @@
 ferdet threshold
-.param carrier_mv=100
+.param carrier_mv=100 trim0=1 trim1=0
 
 vsupply vdd 0 {vdd}
 venable en 0 {vdd}
-rtrim1 trim1 0 1k
-xbias vdd 0 en vdd trim1 nb pb ferdet_bias
+* trim code, each pin through 1k to the supply node or to ground
+etrim0 trim0_rail 0 vdd 0 {trim0}
+rtrim0 trim0_rail trim0 1k
+etrim1 trim1_rail 0 vdd 0 {trim1}
+rtrim1 trim1_rail trim1 1k
+xbias vdd 0 en trim0 trim1 nb pb ferdet_bias
 xdet vdd 0 rf nb vs vr ferdet_detector
 xrel vdd 0 en rf nb pb vs vr ferdet_release
 xcmp vdd 0 en vs vr nb pb comp ferdet_comparator

@@ -17,8 +17,9 @@ XMPIN in_bar IN VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1
 * switch resistance far below the timing resistor. the four timer switches load COMP or in_bar,
 * so they are 0.5 um long like the input inverter
 XMPRS charge_rise in_bar VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
-* 324 squares for about 73 ns at tt with C_HOLD, the speed-up inverter and the schmitt trigger
-XRRS charge_rise ramp_rise VSS rhigh w=0.5u l=162u
+* 312 squares for about 70 ns at tt with C_HOLD, the speed-up inverter and the schmitt trigger,
+* so that the slow corner stays under 100 ns and the fast corner over 48 ns
+XRRS charge_rise ramp_rise VSS rhigh w=0.5u l=156u
 * 9 um square sets C_HOLD near 120 fF against the gate load
 XCRS ramp_rise VSS cap_cmim w=9u l=9u
 * resets C_HOLD within a few ns so a short opposite pulse restarts the timer
@@ -28,7 +29,7 @@ XMNRS ramp_rise in_bar VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 * same switch as the rise timer
 XMPFS charge_fall IN VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
 * same resistor as the rise timer
-XRFS charge_fall ramp_fall VSS rhigh w=0.5u l=162u
+XRFS charge_fall ramp_fall VSS rhigh w=0.5u l=156u
 * same capacitor as the rise timer
 XCFS ramp_fall VSS cap_cmim w=9u l=9u
 * same reset as the rise timer

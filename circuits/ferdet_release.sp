@@ -16,43 +16,50 @@ xclamp VSS GATE VS VDD sg13_lv_pmos w=0.8u l=0.5u
 * carrier event sensors
 * a matched PMOS pair biased like the replica, so each carries I_B at rest and one e-fold more
 * for every n*U_T of carrier: the crest sensor from RF with its gate on BIAS, the trough sensor
-* from VDD with its gate on RF coupled onto BIAS
-xsensebias BIAS BIAS VDD VDD sg13_lv_pmos w=1u l=1u
-xsensebiass BIAS NB VSS VSS sg13_lv_nmos w=1u l=8u
+* from VDD with its gate on RF coupled onto BIAS. four fingers each (I_B near 250 nA at tt), so
+* SENSE lets go within a few ns of a decaying carrier and its mirrors can be wide
+xsensebias BIAS BIAS VDD VDD sg13_lv_pmos w=4u l=1u ng=4
+xsensebiass BIAS NB VSS VSS sg13_lv_nmos w=4u l=8u ng=4
 * holds BIAS against the carrier that the crest sensor's gate capacitance couples onto it
 xsensebiasc VDD BIAS cap_cmim w=12u l=12u
 * well on its source, like the bias diode and the trough sensor
-xcrest SENSE BIAS RF RF sg13_lv_pmos w=1u l=1u
-xtrough SENSE TROUGH VDD VDD sg13_lv_pmos w=1u l=1u
-* 100 fF and 1 Mohm pass the carrier onto the trough sensor's gate and hold it at BIAS between bits
+xcrest SENSE BIAS RF RF sg13_lv_pmos w=4u l=1u ng=4
+xtrough SENSE TROUGH VDD VDD sg13_lv_pmos w=4u l=1u ng=4
+* 100 fF and about 330 kohm pass the carrier onto the trough sensor's gate and hold it at BIAS
+* between bits. 33 ns, so the shift that a large carrier leaves on TROUGH is gone by the time the
+* decaying carrier passes the sensors' onset
 xcouple RF TROUGH cap_cmim w=8u l=8u
-xcoupler TROUGH BIAS VSS rhigh w=0.5u l=300u
+xcoupler TROUGH BIAS VSS rhigh w=0.5u l=100u
 
 * event threshold
-* a sink of four fingers of the bias sink's width takes 4 I_B, twice the sensors' rest current,
+* a sink of four times the bias sink's fingers takes 4 I_B, twice the sensors' rest current,
 * so only an event's excess reaches the SENSE diode; one sensor passes 4 I_B at about
 * 1.4 n*U_T of carrier
-xsubtract SENSE NB VSS VSS sg13_lv_nmos w=4u l=8u ng=4
+xsubtract SENSE NB VSS VSS sg13_lv_nmos w=16u l=8u ng=16
 * minimum length, so that SENSE carries little gate capacitance and its diode lets go within
-* a few ns of the last event
-xevent SENSE SENSE VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* a few ns of the last event. 2 um wide: at 0.5 um its mismatch against the QUIET mirror set
+* most of the release's spread over seeds
+xevent SENSE SENSE VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * fire timer
-* events pull QUIET low through six times the SENSE diode against a PB copy of about 0.8 uA.
+* events pull QUIET low through 1.5 times the SENSE diode against a PB copy of about 0.8 uA.
 * QUIET carries only device capacitance, so once events stop the small inverter fires the assist
 * some 10 ns (fast) to 20 ns (slow) later, longer than the gap between events near the threshold
 xquietpull QUIET SENSE VSS VSS sg13_lv_nmos w=3u l=0.13u
 xquietup QUIET PB VDD VDD sg13_lv_pmos w=8u l=2u
-xquietn FIREB QUIET VSS VSS sg13_lv_nmos w=0.6u l=0.5u
-xquietp FIREB QUIET VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+* threshold near mid-rail, so that at fast QUIET does not fire in the gaps of a steady
+* carrier near the threshold
+xquietn FIREB QUIET VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+xquietp FIREB QUIET VDD VDD sg13_lv_pmos w=0.6u l=0.5u
 
 * arming timer
-* events pull ARMB low through about half the SENSE diode against a PB copy of about 0.15 uA,
-* so arming needs larger events than holding QUIET. ARMB recharges within 100 to 200 ns after
-* the carrier and ends the assist, which never acts at rest
-xarmpull ARMB SENSE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xarmup ARMB PB VDD VDD sg13_lv_pmos w=1.5u l=2u
-xarmc ARMB VSS cap_cmim w=4u l=4u
+* events pull ARMB low through 0.6 times the SENSE diode against a PB copy of about 0.6 uA,
+* so arming needs larger events than holding QUIET, and a steady carrier that arms the assist
+* always holds QUIET. ARMB recharges on about 100 fF within 100 to 200 ns after the carrier and
+* ends the assist, which never acts at rest
+xarmpull ARMB SENSE VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+xarmup ARMB PB VDD VDD sg13_lv_pmos w=6u l=2u ng=3
+xarmc ARMB VSS cap_cmim w=8u l=8u
 
 * assist sink, on only when armed and fired
 xarm ASSIST1 ARMB VS VDD sg13_lv_pmos w=4u l=0.13u

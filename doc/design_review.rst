@@ -426,3 +426,100 @@ in the README's results section unless the row names a single run.
      - ripple_idle counts DATA and CLK from EN, and COMP and ENV from 2 us after EN, once VS and
        VR lie within 5 mV of rest at slow. NB's peak is held by startup_nb_peak.
      - ripple_idle and startup at every corner
+
+Review after sign-off and of its revision
+-----------------------------------------
+
+The landed project was read again at a design review, with its CI run on a clean clone, the
+pulse-width frame run past the specification's carrier range and at a crossing, and frames run
+with trapezoidal integration beside gear. Its cases are F1 to F6. The revision that followed was
+reviewed by one reviewer who had no part in it, with a two-pole model of the reader and tank, and
+its cases are G1 to G5. The design note "Pulse-width timing" gives the relation that binds the
+gap and the margins. Figures come from the sign-off run named in the README's results section
+unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - F1
+     - COMP's shortest gap at slow and 600 mV was 105.0 ns against the fall timer's 102.8 ns, a
+       700 mV carrier at slow lost every 80 % '1', and the 35 % '0' at slow and 600 mV kept only
+       7.6 % of the bit from the decision point.
+     - serious
+     - The release block's sensors run at four times their current with a SENSE diode four times
+       as wide, the fire inverter's threshold sits at mid-rail, and arming is held against a
+       larger copy on a larger capacitor, so the assist fires about 10 ns sooner on a decaying
+       carrier. The hold timer's resistors are 156 um for a slow end under 100 ns. C1:C2 is 10:9,
+       the middle of the window. The gap and the margins are still short of their rows (see
+       pending).
+     - rows hold_time, pulse_gap, pulse_margin_one and pulse_margin_zero at every corner;
+       pulse_width prints COMP's delays and stretch at every extreme pulse
+   * - F2
+     - The release at slow over 30 seeds had a mean of 59.2 ns and a sigma of 3.94 ns, with 14 of
+       31 runs over 60 ns.
+     - serious
+     - Seed runs with one group of devices made larger at a time put most of the detector part's
+       spread on the SENSE diode and its QUIET mirror (failure note "Release spread set by the
+       SENSE diode"). The diode is four times as wide.
+     - row release_mismatch (30 seeds at slow, mean + 3 sigma)
+   * - F3
+     - Only TRIM code 01 had been simulated.
+     - moderate
+     - The threshold at every code and corner, and the bias current, supply current and release
+       at every code at tt, are run by make characterise and recorded.
+     - record "Characterisation"; the datasheet's tables by code
+   * - F4
+     - The sign-off runs took 189 CPU-minutes against 170.
+     - moderate
+     - See the failure note "Trapezoidal integration in the whole-receiver testbenches" for the
+       supply sweeps of gear and trap, and the README for the CPU time of the final run.
+     - .ci/run prints the CPU time
+   * - F5
+     - Every row is met on the schematic of four blocks, and the area is an estimate.
+     - moderate
+     - Not in this revision: the four blocks are drawn next, then the macro.
+     - signoff/pending lists the undrawn cells
+   * - F6
+     - The pulse-width frame had never been run at the crossings.
+     - minor
+     - make crossings runs it at 220 and 600 mV at the four crossings.
+     - record "Crossing corners"
+   * - G1
+     - The release figure is the wrong lever for the gap: the comparator's delay cancels, and most
+       of the net lag is the event sensors firing until the decaying carrier is near 1.4·n·U_T,
+       plus the fire delay.
+     - serious
+     - The lag was measured node by node on a falling envelope (note "Pulse-width timing"). The
+       assist fired about 30 ns after the envelope passed the level that still holds QUIET. The
+       changes above cut that to about 20 ns. The sensors' onset stays near 1.4·n·U_T, well below
+       every threshold.
+     - pulse_width prints the delays and stretch
+   * - G2
+     - The hold time's spread cannot be narrowed with the specification's devices.
+     - serious
+     - H is 100 ns and the fast end is 49.1 ns (hold testbench).
+     - row hold_time; the hold seeds in the characterisation record
+   * - G3
+     - A 10 % margin cannot be reached with the channel's 83 ns of spread.
+     - serious
+     - The rows ask for 9 %. The window measured 17.5 % of the bit, so the centred margins are
+       about 8.7 %, short of 9 % (see pending).
+     - pulse_width margins at every corner
+   * - G4
+     - A 1 V carrier cannot decode at slow with the lag as it was.
+     - serious
+     - Stretch goal, run by make characterise.
+     - record "Characterisation"
+   * - G5
+     - The seed runs, TRIM codes and 1 V frame would put the sign-off runs at 280 to 390
+       CPU-minutes.
+     - serious
+     - CI runs only the release seeds at slow, on the figure that the release testbench prints.
+       The hold seeds, the TRIM codes and the 1 V frame are make characterise.
+     - .ci/run's printed CPU time

@@ -238,3 +238,36 @@ def test_waves_with_a_nan_fail(tmp_path):
     (tmp_path / "waves.txt").write_text("\n".join(rows) + "\n")
     with pytest.raises(decode.WaveError):
         decode.read_waves(tmp_path / "waves.txt")
+
+
+def test_comp_delays_read_each_edge_against_the_drive():
+    # COMP 40 ns late on every rise and 110 ns late on every fall: a 70 ns stretch, not -70
+    time, comp = pulse_frame(EXTREME_WORD, lag_rise=40e-9, lag_fall=110e-9)
+    figures = decode.delay_figures(decode.comp_delays(time, comp, LEVEL, extreme_case()))
+    assert figures["comp_rise_delay_one_80_ns"] == pytest.approx(40, abs=1.5)
+    assert figures["comp_fall_delay_one_80_ns"] == pytest.approx(110, abs=1.5)
+    assert figures["comp_stretch_zero_35_ns"] == pytest.approx(70, abs=2)
+    assert figures["comp_stretch_one_65_ns"] == pytest.approx(70, abs=2)
+
+
+def test_the_worst_stretch_is_picked_in_either_order():
+    # the two 65 % ones and the two 20 % zeros are stretched by different amounts, both ways round
+    for first, second in ((0.60, 0.63), (0.63, 0.60)):
+        word = list(EXTREME_WORD)
+        word[2], word[6] = (1, first), (1, second)
+        word[5], word[7] = (0, first - 0.40), (0, second - 0.40)
+        time, comp = pulse_frame(word)
+        case = extreme_case()
+        case.fractions[2] = case.fractions[6] = 0.65
+        case.fractions[5] = case.fractions[7] = 0.20
+        figures = decode.delay_figures(decode.comp_delays(time, comp, LEVEL, case))
+        # a '1' is judged by its shortest pulse and a '0' by its longest
+        assert figures["comp_stretch_one_65_ns"] == pytest.approx(-50, abs=2)
+        assert figures["comp_stretch_zero_20_ns"] == pytest.approx(30, abs=2)
+
+
+def test_comp_without_a_fall_is_an_error_not_a_delay():
+    time, comp = pulse_frame(EXTREME_WORD, lag_rise=40e-9, lag_fall=110e-9)
+    comp[time > 7.5e-6] = 1.2
+    with pytest.raises(decode.WaveError):
+        decode.comp_delays(time, comp, LEVEL, extreme_case())

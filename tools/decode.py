@@ -18,7 +18,7 @@ WAVES = "waves.txt"
 COLUMNS = ("clk", "data", "env", "comp")
 BIT_S = 1e-6
 # C1:C2 of the demodulator, in capacitor units: a pulse reads as '1' above this share of the bit
-DECISION_SHARE = 12 / 23
+DECISION_SHARE = 10 / 19
 EXTREMES = ((1, 0.65), (1, 0.80), (0, 0.20), (0, 0.35))
 
 
@@ -135,15 +135,14 @@ def burst_edges(time, wave, level, case):
     return min(counts), max(counts)
 
 
-def read_shares(time, wave, level, case):
-    """Share of its bit that each pulse of the wave holds, high time over high plus the low time after it.
+def extreme_pulses(time, wave, level, case):
+    """The pulses of the word whose sent fraction is one of the extremes.
 
-    Returns {(bit, fraction): worst share}, the lowest share of a '1' class and the highest of a '0'
-    class, over the pulses of the word whose sent fraction is one of the extremes.
+    Yields (bit, fraction), the drive's rising edge, the wave's first rise in that bit, and the
+    wave's falls and rises after it.
     """
     rises = crossings(time, wave, level, True)
     falls = crossings(time, wave, level, False)
-    worst = {}
     for index in range(case.word_first, case.word_first + case.word_count):
         key = (case.bits[index], round(case.fractions[index], 3))
         if key not in EXTREMES:
@@ -151,18 +150,61 @@ def read_shares(time, wave, level, case):
         start = case.start_s + index * BIT_S
         rise = rises[(rises >= start) & (rises < start + BIT_S)]
         if len(rise) == 0:
-            raise WaveError(f"bit {index} has no rising edge to read a share from")
-        fall = falls[falls > rise[0]]
-        following = rises[rises > rise[0]]
-        if len(fall) == 0 or len(following) == 0 or fall[0] > following[0]:
-            raise WaveError(f"bit {index} has no whole pulse to read a share from")
-        share = (fall[0] - rise[0]) / (following[0] - rise[0])
-        pick = min if key[0] == 1 else max
-        worst[key] = pick(worst.get(key, share), share)
+            raise WaveError(f"bit {index} has no rising edge")
+        later_falls = falls[falls > rise[0]]
+        if len(later_falls) == 0:
+            raise WaveError(f"bit {index} has no falling edge")
+        yield key, start, rise[0], later_falls, rises[rises > rise[0]]
+
+
+def every_extreme(worst):
     missing = [key for key in EXTREMES if key not in worst]
     if missing:
         raise WaveError(f"the frame holds no pulse of {missing}")
     return worst
+
+
+def read_shares(time, wave, level, case):
+    """Share of its bit that each pulse of the wave holds, high time over high plus the low time after it.
+
+    Returns {(bit, fraction): worst share}, the lowest share of a '1' class and the highest of a '0'
+    class, over the pulses of the word whose sent fraction is one of the extremes.
+    """
+    worst = {}
+    for key, _, rise, falls, following in extreme_pulses(time, wave, level, case):
+        if len(following) == 0 or falls[0] > following[0]:
+            raise WaveError(f"a pulse of {key} is not whole, so it has no share")
+        share = (falls[0] - rise) / (following[0] - rise)
+        pick = min if key[0] == 1 else max
+        worst[key] = pick(worst.get(key, share), share)
+    return every_extreme(worst)
+
+
+def comp_delays(time, wave, level, case):
+    """COMP's rise and fall delays after the drive's edges, at the extreme pulses of the word.
+
+    Returns {(bit, fraction): (rise_s, fall_s)} for the pulse of each class whose stretch (fall
+    less rise delay) is worst for its decision: the longest for a '0', the shortest for a '1'.
+    """
+    worst = {}
+    for key, start, rise, falls, _ in extreme_pulses(time, wave, level, case):
+        delays = (rise - start, falls[0] - (start + key[1] * BIT_S))
+        if key in worst:
+            stretch, previous = delays[1] - delays[0], worst[key][1] - worst[key][0]
+            if (stretch <= previous) if key[0] == 0 else (stretch >= previous):
+                continue
+        worst[key] = delays
+    return every_extreme(worst)
+
+
+def delay_figures(delays):
+    figures = {}
+    for (bit, fraction), (rise, fall) in delays.items():
+        name = f"{'one' if bit else 'zero'}_{round(fraction * 100)}"
+        figures[f"comp_rise_delay_{name}_ns"] = rise * 1e9
+        figures[f"comp_fall_delay_{name}_ns"] = fall * 1e9
+        figures[f"comp_stretch_{name}_ns"] = (fall - rise) * 1e9
+    return figures
 
 
 def share_figures(shares):
@@ -248,6 +290,7 @@ def main(argv=None):
             figures = frame_figures(time, waves, case, level)
             if args.kind == "pulse_width":
                 figures.update(share_figures(read_shares(time, waves["env"], level, case)))
+                figures.update(delay_figures(comp_delays(time, waves["comp"], level, case)))
     except WaveError as error:
         print(f"decode: {error}", file=sys.stderr)
         return 2

@@ -17,7 +17,7 @@ with digital logic, and it has no clocked logic.
                                                           │ COMP
       hold timer (two R·C timers, Schmitt triggers) ──────┘
           │ ENV
-      demodulator (C1:C2 = 52:48, latch, register) ── DATA, CLK
+      demodulator (C1:C2 = 10:9, latch, register) ── DATA, CLK
 
  EN, TRIM[1:0] ── PTAT bias with start-up ── NB, PB to every block
 ```
