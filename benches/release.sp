@@ -40,7 +40,7 @@ xloadcrest ldcrest compcrest vdd 0 sg13g2_inv_1
 * the release counts only for a receiver that saw the carrier: COMP must stay high over the
 * last 200 ns of it, or no release figure is printed and the row fails
 .control
-tran 0.5n 3.2u
+tran 0.5n 2.75u
 let half = v(vdd)[0]/2
 let tcut = 2.5e-6
 let tcrest = 2.5065e-6

@@ -26,8 +26,8 @@ xsensebiasc VDD BIAS cap_cmim w=12u l=12u
 xcrest SENSE BIAS RF RF sg13_lv_pmos w=4u l=1u ng=4
 xtrough SENSE TROUGH VDD VDD sg13_lv_pmos w=4u l=1u ng=4
 * 100 fF and about 330 kohm pass the carrier onto the trough sensor's gate and hold it at BIAS
-* between bits. 33 ns, so the shift that a large carrier leaves on TROUGH is gone by the time the
-* decaying carrier passes the sensors' onset
+* between bits. 33 ns, so TROUGH is back at BIAS within a few carrier periods after a large
+* carrier
 xcouple RF TROUGH cap_cmim w=8u l=8u
 xcoupler TROUGH BIAS VSS rhigh w=0.5u l=100u
 
@@ -37,8 +37,7 @@ xcoupler TROUGH BIAS VSS rhigh w=0.5u l=100u
 * 1.4 n*U_T of carrier
 xsubtract SENSE NB VSS VSS sg13_lv_nmos w=16u l=8u ng=16
 * minimum length, so that SENSE carries little gate capacitance and its diode lets go within
-* a few ns of the last event. 2 um wide: at 0.5 um its mismatch against the QUIET mirror set
-* most of the release's spread over seeds
+* a few ns of the last event. 2 um wide, for the sensors' larger current
 xevent SENSE SENSE VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * fire timer
@@ -55,8 +54,9 @@ xquietp FIREB QUIET VDD VDD sg13_lv_pmos w=0.6u l=0.5u
 * arming timer
 * events pull ARMB low through 0.6 times the SENSE diode against a PB copy of about 0.6 uA,
 * so arming needs larger events than holding QUIET, and a steady carrier that arms the assist
-* always holds QUIET. ARMB recharges on about 100 fF within 100 to 200 ns after the carrier and
-* ends the assist, which never acts at rest
+* also holds QUIET (nominal levels 115 against 92 mV at slow, 180 against 150 mV at fast).
+* ARMB recharges on about 100 fF within 100 to 200 ns after the carrier and ends the assist,
+* which never acts at rest
 xarmpull ARMB SENSE VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 xarmup ARMB PB VDD VDD sg13_lv_pmos w=6u l=2u ng=3
 xarmc ARMB VSS cap_cmim w=8u l=8u

@@ -464,9 +464,10 @@ unless the row names another run.
      - The release at slow over 30 seeds had a mean of 59.2 ns and a sigma of 3.94 ns, with 14 of
        31 runs over 60 ns.
      - serious
-     - Seed runs with one group of devices made larger at a time put most of the detector part's
-       spread on the SENSE diode and its QUIET mirror (failure note "Release spread set by the
-       SENSE diode"). The diode is four times as wide.
+     - Seed runs with one group of devices made larger at a time found no group that set the
+       spread alone. It fell with the sensors' current, which sets how fast SENSE lets go after
+       the last event (failure note "Release spread under mismatch"). The sensors run at four
+       times their current.
      - row release_mismatch (30 seeds at slow, mean + 3 sigma)
    * - F3
      - Only TRIM code 01 had been simulated.

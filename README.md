@@ -174,8 +174,11 @@ comparator. `make layout` writes the GDS of the drawn cells to build/gds. `make 
 the kit's lv devices into gm/ID tables and the PMOS diode's slope factor (build/sizing). `make
 cases` and `make channel` rewrite the generated testbench inputs, which are committed. `make
 signoff` runs both sign-off configurations, as CI does, and `make crossings` runs each block's
-testbench, the model testbench and the whole frame at the four crossing corners (see the
-record "Crossing corners" in doc/). `make model` runs the model testbench at every corner, and
+testbench, the model testbench, the whole frame and the pulse-width frame at the four crossing
+corners (see the record "Crossing corners" in doc/). `make characterise` runs the hold timer and
+the pulse-width frame over fixed seeds, the threshold, currents and release at every TRIM code
+and the pulse-width frame at 1 V, and writes the record "Characterisation" in doc/ (about 105
+CPU-minutes). `make model` runs the model testbench at every corner, and
 `make plots RUN=folder COMMIT=hash` writes the datasheet's plots from a sign-off run's folder.
 `python3 -m tools.area circuits/ferdet_hold.sp ferdet_hold` prints a block's device area.
 
@@ -193,11 +196,17 @@ figure that counts absent events (false_edges) is printed only when that run als
 carrier burst. ripple_idle counts DATA and CLK edges from the rise of EN, and COMP and ENV edges
 from 2 us after EN, once VS and VR lie within 5 mV of rest at slow.
 
-Three rows of the project's own stand beside the specification's in `signoff/ferdet.toml`:
-enable_decode (the current testbench starts from a DC supply with EN low and must decode the
-burst that follows, at every corner), power_up_edges (the whole receiver on a 1 us supply ramp
-with EN strapped high gives no DATA or CLK edge before its first burst, and decodes it) and
-startup_nb_peak (NB peaks at most 1.2 times its final level after EN).
+Rows of the project's own stand beside the specification's in `signoff/ferdet.toml`. Three
+hold the start-up and the off state: enable_decode (the current testbench starts from a DC
+supply with EN low and must decode the burst that follows, at every corner), power_up_edges (the
+whole receiver on a 1 us supply ramp with EN strapped high gives no DATA or CLK edge before its
+first burst, and decodes it) and startup_nb_peak (NB peaks at most 1.2 times its final level
+after EN). Five hold the room in the pulse-width timing (design note "Pulse-width timing"):
+hold_time (each of the hold timer's two delays within 48 to 100 ns), pulse_gap (COMP's shortest
+gap in the pulse-width frame at 600 mV at least 120 ns, 1.2 times the hold time's slow end),
+pulse_margin_one and pulse_margin_zero (the shortest 65 % '1' and the longest 35 % '0' at least
+9 % of the bit from the decision point at 220 and 600 mV), and release_mismatch (the release at
+slow over 30 fixed seeds, mean + 3 sigma at most 60 ns).
 
 Three planted faults check that the sign-off catches slips: the hold timer with one timing
 resistor at half its length (must fail hold_reject), the detector row drawn with one signal
@@ -226,6 +235,7 @@ tools/        the decoder of DATA and CLK used by the frame testbenches, the dev
 model/        the link model, its testbench (python3 -m model.bench) and the decks that it runs
 signoff/      the sign-off configurations, the locked limits and the pending list
 crossings/    the configuration of the crossing corners, run by hand
-doc/          datasheet and its plot script, design note on the release, design review, crossings,
-              notes on design failures
+characterisation/  the configuration of the seed and TRIM runs, run by make characterise
+doc/          datasheet and its plot script, design notes on the release and the pulse-width
+              timing, design review, crossings, characterisation, notes on design failures
 ```
