@@ -137,4 +137,7 @@ shortens a burst, and the longest 35 % '0', read at slow and 600 mV where it len
 read shares in the same frames were 61.4 % and 43.9 %, a window of 17.5 % of the bit against the
 18 % that two margins of 9 % need. C1:C2 is 10:9 (52.6 %), the middle of that window, so both
 margins are about 8.7 %. A further 0.5 % of window (5 ns) needs the same cut in the lag at slow and
-600 mV as the gap does.
+600 mV as the gap does. Each design above moved the window by the lag that it cut at slow and
+600 mV, less what it shortened the 65 % '1' at fast and 220 mV. In full pulse-width frames the
+window was 17.2 % on the landed circuit (61.8 % and 44.6 %), 17.7 % with design 2 (61.8 % and
+44.1 %) and 17.5 % with design 3.

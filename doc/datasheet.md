@@ -42,8 +42,8 @@ EN low turns every current off and holds DATA and CLK low, with VS, VR and COMP 
 rises the demodulator passes ENV to its logic only once a copy of NB has emptied a capacitor and
 ENV is low, so no CLK edge comes while the bias and the detector settle. TRIM1 and TRIM0 set the
 bias current in four steps by shorting units of the bias resistor (14, 12, 10 and 8 units for
-codes 00 to 11). Every figure here is taken at code 01, and no other code has been simulated for
-this datasheet.
+codes 00 to 11). Every figure of the electrical characteristics is taken at code 01, and the
+section "TRIM codes" gives the figures that were simulated at the other codes.
 
 ## Ports
 
@@ -133,9 +133,10 @@ threshold it falls from 0.5 to below 1e-9 within 1.2 to 2.5 mV of carrier.
 ![bit-error probability](datasheet_bit_errors.png)
 
 The pulse-width frame reads each extreme pulse as the share of the bit that ENV stays high. The
-demodulator decides at 52.2 % (C1:C2 = 12:11 units), and every pulse lies on its side of it at
-every corner, with the smallest margins for a 35 % '0' at 600 mV at slow and a 65 % '1' at 220 mV
-at fast.
+demodulator decides at 52.6 % (C1:C2 = 10:9 units), the middle of the window between the
+longest 35 % '0' (600 mV, slow) and the shortest 65 % '1' (220 mV, fast), and every pulse lies on
+its side of it at every corner. Both margins are short of the 9 % that the rows pulse_margin_one
+and pulse_margin_zero ask (design note "Pulse-width timing").
 
 ![read share of the extreme pulses](datasheet_pulse_shares.png)
 
