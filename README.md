@@ -54,20 +54,19 @@ note "Operating point with EN low still needs gmin stepping").
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` on a clean clone of commit 0b41ee9, with an empty
-HOME. `signoff run signoff/ferdet.toml` took 1316 s wall and 9852 s user plus 32 s system CPU on
-8 cores, and its last line was `SIGNOFF PASS ferdet: 3 passed; not applicable: logic, liberty,
-arcs, reference, rebuilt, goals`. `signoff run signoff/core.toml` took 62 s wall and 88 s user
-plus 8 s system CPU and ended `SIGNOFF PASS`, so the sign-off runs used 166.3 CPU-minutes. A
-second `.ci/run` on a clean clone of commit a39448e, which changes only documents, ended `SIGNOFF
-PASS` on both configurations with the same figures, but took 1504 s wall and 11261 s user plus
-37 s system CPU for ferdet and 56 s wall and 82 s CPU for core, 189.7 CPU-minutes in all. Every
-testbench took 10 to 25 % longer on the same machine, so the budget of 170 CPU-minutes is met
-on some runs and missed on others (signoff/pending). A 2-core machine has not run it, and one of the slower machines seen here could need more than 120
-minutes with 2 cores. The detector and comparator are simulated as their extracted layouts, the
-other blocks as schematics. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs)
-and fast (ff, 1.32 V, 70 C, passives bcs). Every whole-circuit run completed at every corner.
-The [datasheet](doc/datasheet.md) gives the electrical characteristics from the same run.
+Figures from the sign-off run of `.ci/run` on a clean clone of commit e1453bc, with an empty
+HOME. `signoff run signoff/ferdet.toml` took 3228 s wall and 21308 s user plus 72 s system CPU on
+8 cores, and its last line was `SIGNOFF OPEN ferdet (not signed off): 2 passed; open: spec; not
+applicable: logic, liberty, arcs, reference, rebuilt, goals`, with pulse_gap, pulse_margin_one,
+pulse_margin_zero and release_mismatch open (signoff/pending). `signoff run signoff/core.toml`
+took 86 s wall and 111 s user plus 8 s system CPU and ended `SIGNOFF PASS`. The 358 CPU-minutes
+of that run were measured while other simulations ran at low priority on the same machine, so
+they overstate what the sign-off runs take alone, and no run alone was made of this commit. The
+budget of 170 CPU-minutes is not held (signoff/pending). The detector and comparator are
+simulated as their extracted layouts, the other blocks as schematics. Corners are tt (1.2 V,
+27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). Every
+whole-circuit run completed at every corner. The [datasheet](doc/datasheet.md) still gives the
+electrical characteristics of the sign-off run of commit 0b41ee9, except where it names this run.
 
 | Row of the specification | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -75,16 +74,16 @@ The [datasheet](doc/datasheet.md) gives the electrical characteristics from the 
 | no output edge, 100 mVpp ripple (edges) | 0 | 0 | 0 | 0 | met |
 | no output edge, 200 mVpp ripple, stretch (edges) | 0 | 0 | 0 | 0 | met |
 | frame under 100 mVpp ripple, 220 mV (bits) | 32 | 32 | 32 | 32 | met |
-| carrier-peak threshold (mV) | 70 to 170 | 118.8 | 101.3 | 141.3 | met |
-| threshold, mean ± 3 sigma of 30 seeds (mV) | 70 to 170 | 107.7 to 130.8 | 92.3 to 109.7 | 134.0 to 151.8 | met |
+| carrier-peak threshold (mV) | 70 to 170 | 118.8 | 101.3 | 143.8 | met |
+| threshold, mean ± 3 sigma of 30 seeds (mV) | 70 to 170 | 108.5 to 129.6 | 92.2 to 110.3 | 135.9 to 150.5 | met |
 | pulse-width frame, 220 and 600 mV (bits) | 32 | 32, 32 | 32, 32 | 32, 32 | met |
 | hold timer, 40 ns glitches passed | 0 | 0 | 0 | 0 | met |
 | hold timer, 120 ns pulses lost | 0 | 0 | 0 | 0 | met |
-| release from a 600 mV carrier (ns) | at most 60 | 35.3 | 56.7 | 21.8 | met |
-| supply current, 220 and 600 mV, extracted core (uA) | at most 25 | 9.35, 13.84 | | | met |
-| bias settling after power-up, EN and a carrier on the ramp (us) | at most 10 | 1.49 | 3.06 | 1.10 | met |
-| model against transistor threshold, difference (mV) | at most 10 | 2.9 | 3.0 | 1.6 | met |
-| model bit-error probability at 220 mV, stretch | below 1e-9 | 10^-22505 | 10^-22614 | 10^-8017 | met |
+| release from a 600 mV carrier (ns) | at most 60 | 34.5 | 53.1 | 21.8 | met |
+| supply current, 220 and 600 mV, extracted core (uA) | at most 25 | 10.84, 20.59 | | | met |
+| bias settling after power-up, EN and a carrier on the ramp (us) | at most 10 | 2.10 | 3.80 | 1.64 | met |
+| model against transistor threshold, difference (mV) | at most 10 | 3.2 | 3.7 | 0.6 | met |
+| model bit-error probability at 220 mV, stretch | below 1e-9 | 0 | 0 | 0 | met |
 
 The model rows come from the model testbench, which runs the threshold testbench's blocks at
 each corner, feeds the link model (`model/link.py`) from them and runs the threshold bisection
@@ -99,12 +98,18 @@ Rows of the project's own:
 | enable_decode, bits of the burst after EN from a DC supply | at least 2 | 2 | 2 | 2 |
 | power_up_edges, DATA and CLK edges before the burst on a 1 us ramp | 0 | 0 | 0 | 0 |
 | startup_nb_peak, NB's peak over its final level after EN | at most 1.2 | 1.056 | 1.035 | 1.031 |
+| hold_time, rise and fall timers (ns) | 48 to 100 | 70.7, 71.8 | 98.3, 99.4 | 49.1, 50.1 |
+| pulse_gap, COMP's shortest gap at 600 mV (ns) | at least 120 | 134.2 | 113.3 (open) | 154.4 |
+| pulse_margin_one, 220 and 600 mV (% of the bit) | at least 9 | 11.0, 19.1 | 13.9, 21.3 | 8.7 (open), 17.0 |
+| pulse_margin_zero, 220 and 600 mV (% of the bit) | at least 9 | 19.0, 10.9 | 15.8, 8.8 (open) | 21.3, 13.0 |
+| release_mismatch, mean + 3 sigma of 30 seeds (ns) | at most 60 | | 62.5 (open) | |
 
-The same run prints, among others, these figures. The pulse-width frame reads every extreme
-pulse on the right side of the 52:48 decision point, with the smallest margin a 35 % '0' at
-600 mV and slow (7.6 % of the bit) and a 65 % '1' at 220 mV and fast (9.6 %). COMP rises once
-per burst in every frame. With EN low the macro draws 0.002, 0.020 and 0.38 uA at slow, tt and
-fast (current testbench, before EN rises). At fast most of that is the leakage of the
+The model testbench printed the bit-error estimates as values below the range of a double, which
+signoff reads as 0. The supply current at 600 mV rose from 13.84 uA because the release block's
+event sensors now run at four times their current and conduct hard under a large carrier. The
+pulse-width frame reads every extreme pulse on the right side of the 10:9 decision point, with
+the smallest margins given above (design note "Pulse-width timing"). With EN low the macro draws
+0.002, 0.021 and 0.40 uA at slow, tt and fast (current testbench, before EN rises). At fast most of that is the leakage of the
 comparator's second-stage sink against its off-state pull-up.
 
 Whole-circuit runs used to stop in ngspice ('Timestep too small') where one Newton attempt

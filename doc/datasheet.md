@@ -190,10 +190,10 @@ At the crossing corners the model came within 1.2 to 2.5 mV of the transistors (
 | ferdet_detector | 1888.6 | drawn, `signoff/core.toml` in the same `.ci/run` |
 | ferdet_comparator | 595.3 | drawn, `signoff/core.toml` in the same `.ci/run` |
 | ferdet_bias | 789 | estimate |
-| ferdet_release | 3024 | estimate |
-| ferdet_hold | 1963 | estimate |
-| ferdet_demod | 3008 | estimate |
-| macro, without top-level wiring | 11 270 | drawn and estimates |
+| ferdet_release | 3520 | estimate |
+| ferdet_hold | 1929 | estimate |
+| ferdet_demod | 3026 | estimate |
+| macro, without top-level wiring | 11 750 | drawn and estimates |
 
 The undrawn blocks are estimates, not layouts. Each is its device area (gates, capacitor plates
 and resistor bodies, `python3 -m tools.area`) times 5.72, the ratio of drawn area to device
