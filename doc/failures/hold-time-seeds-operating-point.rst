@@ -4,18 +4,18 @@ Hold-timer seeds lost to one operating point
 ``make characterise`` recorded no figure of the hold_time testbench at slow or fast: every
 delay and level read "not measured".
 
-Evidence. On commit 38baca4, with the same circuits and deck as that record,
-``signoff sim characterisation/ferdet.toml hold_time --corner slow --samples 0`` printed
-delays of 98.28 and 99.44 ns (rise, fall), OUT at most 6.9e-8 V where IN is low and 1.08 V
-where it is high; at fast 49.10 and 50.11 ns, 3.5e-6 V and 1.32 V. With ``--samples 3`` at slow
-every seed printed. The waves of IN and OUT (a copy of the deck with wrdata, seed 29 at slow)
-put each edge of OUT 99 to 100 ns after its edge of IN, from 10 % to 90 % within 0.5 ns, and
-every window of the levels starts 100 ns or more after the edge of OUT before it, so neither a
-qualifying level nor a window was wrong. The 30 seeds at slow (``-j 2``) printed at 29 seeds; at seed 29
-ngspice stopped before the first time step: "Transient op failed, timestep too small ...
-trouble with node nb", after dynamic gmin stepping, true gmin stepping and source stepping had
-all failed, with NaN on every node. The same deck run by hand on that seed stopped the same
-way. The 30 seeds at fast, run alone, all printed.
+Evidence. On commit 38baca4, with the same circuits and deck as that record, ``signoff sim
+characterisation/ferdet.toml hold_time --corner slow --samples 0`` printed delays of 98.28 and
+99.44 ns (rise, fall), OUT at most 6.9e-8 V where IN is low and 1.08 V where it is high; at
+fast 49.10 and 50.11 ns, 3.5e-6 V and 1.32 V. With ``--samples 3`` at slow every seed printed.
+The waves of IN and OUT (a copy of the deck with wrdata, seed 29 at slow) with EN started as in
+the fix below, put each edge of OUT 99 to 100 ns after its edge of IN, from 10 % to 90 % within
+0.5 ns, and every window of the levels starts 100 ns or more after the edge of OUT before it,
+so neither a qualifying level nor a window was wrong. The 30 seeds at slow (``-j 2``) printed
+at 29 seeds; at seed 29 ngspice stopped before the first time step: "Transient op failed,
+timestep too small ... trouble with node nb", after dynamic gmin stepping, true gmin stepping
+and source stepping had all failed, with NaN on every node. The same deck run by hand on that
+seed stopped the same way. The 30 seeds at fast, run alone, all printed.
 
 Cause. The deck held EN high from t=0, so the operating point had to find the running bias
 cell, with its start-up circuit, at once. At that seed the solver found no solution. signoff
