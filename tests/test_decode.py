@@ -152,6 +152,14 @@ def pulse_frame(pulses, start=3e-6, lag_rise=0.1e-6, lag_fall=0.1e-6):
     return time, square(time, edges)
 
 
+def read_shares(time, env, case):
+    return decode.read_shares(decode.word_pulses(time, env, LEVEL, case)[0], case)
+
+
+def comp_delays(time, comp, case):
+    return decode.comp_delays(decode.word_pulses(time, comp, LEVEL, case)[0], case)
+
+
 EXTREME_WORD = [(1, 0.75), (0, 0.25), (1, 0.65), (0, 0.35), (1, 0.80), (0, 0.20), (1, 0.65), (0, 0.20), (0, 0.25)]
 
 
@@ -163,7 +171,7 @@ def extreme_case():
 
 def test_shares_of_an_ideal_receiver_are_the_sent_fractions():
     time, env = pulse_frame(EXTREME_WORD)
-    shares = decode.read_shares(time, env, LEVEL, extreme_case())
+    shares = read_shares(time, env, extreme_case())
     assert shares[(1, 0.65)] == pytest.approx(0.65, abs=0.003)
     assert shares[(1, 0.80)] == pytest.approx(0.80, abs=0.003)
     assert shares[(0, 0.20)] == pytest.approx(0.20, abs=0.003)
@@ -173,7 +181,7 @@ def test_shares_of_an_ideal_receiver_are_the_sent_fractions():
 def test_a_slow_release_lengthens_every_pulse_and_its_margin_has_a_sign():
     # 100 ns more on the falling edge than on the rising edge: every share grows by 0.1
     time, env = pulse_frame(EXTREME_WORD, lag_rise=0.05e-6, lag_fall=0.15e-6)
-    figures = decode.share_figures(decode.read_shares(time, env, LEVEL, extreme_case()))
+    figures = decode.share_figures(read_shares(time, env, extreme_case()))
     assert figures["share_zero_35_pct"] == pytest.approx(45, abs=0.3)
     assert figures["margin_zero_35_pct"] == pytest.approx(100 * decode.DECISION_SHARE - 45, abs=0.3)
     assert figures["margin_one_65_pct"] == pytest.approx(75 - 100 * decode.DECISION_SHARE, abs=0.3)
@@ -187,15 +195,19 @@ def test_the_worst_share_is_picked_in_either_order():
         time, env = pulse_frame(word)
         case = extreme_case()
         case.fractions[2] = case.fractions[6] = 0.65
-        shares = decode.read_shares(time, env, LEVEL, case)
+        shares = read_shares(time, env, case)
         assert shares[(1, 0.65)] == pytest.approx(0.60, abs=0.003)
 
 
-def test_a_missing_pulse_is_an_error_not_a_share():
+def test_a_missing_pulse_is_lost_not_a_share():
+    # bit 2, the 65 % '1' that starts at 5 us, has no pulse: it is lost, and the other 65 % '1'
+    # (bit 6) still gives the class its share
     time, env = pulse_frame(EXTREME_WORD)
     env[(time > 5e-6) & (time < 6e-6)] = 0.0
-    with pytest.raises(decode.WaveError):
-        decode.read_shares(time, env, LEVEL, extreme_case())
+    pulses, lost = decode.word_pulses(time, env, LEVEL, extreme_case())
+    assert lost == [2]
+    assert 2 not in pulses
+    assert decode.read_shares(pulses, extreme_case())[(1, 0.65)] == pytest.approx(0.65, abs=0.003)
 
 
 def test_comp_edges_per_burst_see_a_double_pulse():
@@ -243,7 +255,7 @@ def test_waves_with_a_nan_fail(tmp_path):
 def test_comp_delays_read_each_edge_against_the_drive():
     # COMP 40 ns late on every rise and 110 ns late on every fall: a 70 ns stretch, not -70
     time, comp = pulse_frame(EXTREME_WORD, lag_rise=40e-9, lag_fall=110e-9)
-    figures = decode.delay_figures(decode.comp_delays(time, comp, LEVEL, extreme_case()))
+    figures = decode.delay_figures(comp_delays(time, comp, extreme_case()))
     assert figures["comp_rise_delay_one_80_ns"] == pytest.approx(40, abs=1.5)
     assert figures["comp_fall_delay_one_80_ns"] == pytest.approx(110, abs=1.5)
     assert figures["comp_stretch_zero_35_ns"] == pytest.approx(70, abs=2)
@@ -260,14 +272,184 @@ def test_the_worst_stretch_is_picked_in_either_order():
         case = extreme_case()
         case.fractions[2] = case.fractions[6] = 0.65
         case.fractions[5] = case.fractions[7] = 0.20
-        figures = decode.delay_figures(decode.comp_delays(time, comp, LEVEL, case))
+        figures = decode.delay_figures(comp_delays(time, comp, case))
         # a '1' is judged by its shortest pulse and a '0' by its longest
         assert figures["comp_stretch_one_65_ns"] == pytest.approx(-50, abs=2)
         assert figures["comp_stretch_zero_20_ns"] == pytest.approx(30, abs=2)
 
 
-def test_comp_without_a_fall_is_an_error_not_a_delay():
+def test_comp_without_a_fall_is_lost_not_a_delay():
+    # COMP stays high from 7.5 us, inside the 80 % '1' of bit 4: bits 5 to 7 are lost, and the
+    # 80 % '1' is not read as a fall delay that runs to the end of the frame
     time, comp = pulse_frame(EXTREME_WORD, lag_rise=40e-9, lag_fall=110e-9)
     comp[time > 7.5e-6] = 1.2
+    pulses, lost = decode.word_pulses(time, comp, LEVEL, extreme_case())
+    assert lost == [5, 6, 7]
+    delays = decode.comp_delays(pulses, extreme_case())
+    assert sorted(delays) == [(0, 0.35), (1, 0.65)]
+    assert delays[(1, 0.65)] == pytest.approx((40e-9, 110e-9), abs=1.5e-9)
+
+
+# the pulse_width post on the project's own 32-bit case, through main
+
+def pulse_case():
+    return decode.read_case(decode.ROOT / "tests" / "cases" / "pulse_width.bits")
+
+
+def pulse_waves(case, lag_rise=40e-9, lag_fall=110e-9):
+    """CLK and DATA of an ideal receiver, and ENV and COMP that lag the drive's edges."""
+    time, waves = receiver(case.bits, case.fractions, start=case.start_s)
+    _, env = pulse_frame(list(zip(case.bits, case.fractions)), case.start_s, lag_rise, lag_fall)
+    waves["env"] = waves["comp"] = env[:len(time)]
+    return time, waves
+
+
+def run_post(tmp_path, monkeypatch, capsys, time, waves):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    columns = [column for name in decode.COLUMNS for column in (time, waves[name])]
+    np.savetxt(tmp_path / decode.WAVES, np.column_stack(columns), fmt="%.9g")
+    code = decode.main(["pulse_width", "--folder", str(tmp_path)])
+    printed = capsys.readouterr().out
+    figures = {}
+    for line in printed.splitlines():
+        name, equals, value = line.partition(" = ")
+        assert equals, line
+        figures[name] = float(value)
+    return code, figures
+
+
+def bit_window(case, index):
+    start = case.start_s + index * decode.BIT_S
+    return start, start + decode.BIT_S
+
+
+def test_the_pulse_post_gives_the_known_answer(tmp_path, monkeypatch, capsys):
+    # a 70 ns stretch adds 7 % to every share
+    case = pulse_case()
+    code, figures = run_post(tmp_path, monkeypatch, capsys, *pulse_waves(case))
+    assert code == 0
+    assert (figures["bits_ok"], figures["bits_lost"], figures["comp_bits_lost"]) == (32, 0, 0)
+    decision = 100 * decode.DECISION_SHARE
+    assert figures["margin_one_65_pct"] == pytest.approx(72 - decision, abs=0.3)
+    assert figures["margin_one_80_pct"] == pytest.approx(87 - decision, abs=0.3)
+    assert figures["margin_zero_20_pct"] == pytest.approx(decision - 27, abs=0.3)
+    assert figures["margin_zero_35_pct"] == pytest.approx(decision - 42, abs=0.3)
+    assert figures["comp_stretch_one_80_ns"] == pytest.approx(70, abs=2)
+    # the shortest gap follows an 80 % '1': 200 ns less the 70 ns stretch
+    assert figures["comp_gap_min_ns"] == pytest.approx(130, abs=2)
+
+
+def first_of(case, key):
+    return next(index for index in range(case.word_first, case.word_first + case.word_count)
+                if decode.class_of(case, index) == key)
+
+
+def test_a_swallowed_gap_loses_two_bits_and_keeps_the_other_figures(tmp_path, monkeypatch, capsys):
+    # ENV and COMP stay high across the gap after the first 80 % '1': the next bit is lost, the
+    # 80 % '1' gives no share across the two bits, the frame misses a bit, and every other
+    # figure is still printed
+    case = pulse_case()
+    time, waves = pulse_waves(case)
+    index = first_of(case, (1, 0.80))
+    start, end = bit_window(case, index)
+    waves["env"] = waves["comp"] = np.where((time > start + 0.5e-6) & (time < end + 0.1e-6), 1.2, waves["env"])
+    wrong = bit_window(case, index + 2)
+    waves["data"] = np.where((time > wrong[0]) & (time < wrong[1] + 0.2e-6), 1.2 - waves["data"], waves["data"])
+    code, figures = run_post(tmp_path, monkeypatch, capsys, time, waves)
+    assert code == 0
+    assert figures["bits_ok"] < 32
+    assert (figures["bits_lost"], figures["comp_bits_lost"]) == (1, 1)
+    for name in ("one_65", "one_80", "zero_20", "zero_35"):
+        assert f"margin_{name}_pct" in figures and f"comp_stretch_{name}_ns" in figures
+    # the merged pulse is not read as a share of two bits
+    assert figures["share_one_80_pct"] == pytest.approx(87, abs=0.3)
+    assert figures["comp_gap_min_ns"] == pytest.approx(130, abs=2)
+    assert figures["env_high_min_ns"] > 0
+
+
+def test_a_swapped_edge_loses_its_bit_and_reads_no_share():
+    # within one 65 % '1' ENV falls where it should rise and rises where it should fall: the bit
+    # before runs on into it and the bit rises only at 75 %, so it is lost instead of giving a
+    # share of 0.25 over 0.35 us
+    time, env = pulse_frame(EXTREME_WORD)
+    start = 3e-6 + 2 * decode.BIT_S
+    inside = (time >= start) & (time < start + decode.BIT_S)
+    env = np.where(inside, 1.2 - env, env)
+    case = extreme_case()
+    pulses, lost = decode.word_pulses(time, env, LEVEL, case)
+    assert lost == [2]
+    assert decode.read_shares(pulses, case)[(1, 0.65)] == pytest.approx(0.65, abs=0.003)
+
+
+ORDER_WORD = [(1, 0.75), (0, 0.25), (1, 0.60), (0, 0.25), (1, 0.80), (0, 0.35), (1, 0.63), (0, 0.25),
+              (0, 0.15), (1, 0.80), (0, 0.25)]
+
+
+@pytest.mark.parametrize("lost", ["first", "second"])
+def test_the_worst_of_the_whole_pulses_is_picked_in_either_order(lost):
+    # two 65 % ones that read 60 and 63 %, and two 20 % zeros that read 25 and 15 %; the pulses
+    # lost are first the earlier and then the later of each pair, so that each worst is picked
+    # once from a pulse before the lost one and once from a pulse after it
+    time, env = pulse_frame(ORDER_WORD)
+    case = decode.Case(3e-6, 2, 8, [bit for bit, _ in ORDER_WORD], [fraction for _, fraction in ORDER_WORD])
+    case.fractions[2] = case.fractions[6] = 0.65
+    case.fractions[3] = case.fractions[8] = 0.20
+    gone = (2, 3) if lost == "first" else (6, 8)
+    for index in gone:
+        start = 3e-6 + index * decode.BIT_S
+        env[(time > start) & (time < start + 0.9e-6)] = 0.0
+    pulses, missing = decode.word_pulses(time, env, LEVEL, case)
+    assert missing == list(gone)
+    shares, delays = decode.read_shares(pulses, case), decode.comp_delays(pulses, case)
+    kept_one, kept_zero = (0.63, 0.15) if lost == "first" else (0.60, 0.25)
+    assert shares[(1, 0.65)] == pytest.approx(kept_one, abs=0.003)
+    assert shares[(0, 0.20)] == pytest.approx(kept_zero, abs=0.003)
+    assert delays[(1, 0.65)][1] == pytest.approx((kept_one - 0.65) * decode.BIT_S + 0.1e-6, abs=2e-9)
+    assert delays[(0, 0.20)][1] == pytest.approx((kept_zero - 0.20) * decode.BIT_S + 0.1e-6, abs=2e-9)
+
+
+def test_a_class_with_every_pulse_lost_prints_no_figure_of_it(tmp_path, monkeypatch, capsys):
+    # every 65 % '1' lost: its margin and stretch are absent, the rest and the count are printed
+    case = pulse_case()
+    time, waves = pulse_waves(case)
+    gone = [index for index in range(case.word_first, case.word_first + case.word_count)
+            if decode.class_of(case, index) == (1, 0.65)]
+    for index in gone:
+        start, _ = bit_window(case, index)
+        waves["env"] = np.where((time > start) & (time < start + 0.9e-6), 0.0, waves["env"])
+    code, figures = run_post(tmp_path, monkeypatch, capsys, time, waves)
+    assert code == 0
+    assert figures["bits_lost"] == len(gone)
+    assert "margin_one_65_pct" not in figures and "share_one_65_pct" not in figures
+    assert "margin_zero_35_pct" in figures
+
+
+def test_a_dead_frame_counts_every_bit_lost(tmp_path, monkeypatch, capsys):
+    case = pulse_case()
+    time, waves = pulse_waves(case)
+    waves = {name: np.zeros_like(time) for name in waves}
+    code, figures = run_post(tmp_path, monkeypatch, capsys, time, waves)
+    assert code == 0
+    assert (figures["bits_ok"], figures["bits_lost"], figures["comp_bits_lost"]) == (0, 32, 32)
+    assert not any(name.startswith(("margin_", "share_", "comp_stretch_")) for name in figures)
+
+
+def test_the_pulse_post_fails_on_missing_or_garbled_waves(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert decode.main(["pulse_width", "--folder", str(tmp_path)]) == 2
+    (tmp_path / decode.WAVES).write_text("0 0 0 0 0 0 0 0\n1e-9 0 1e-9 garbled 1e-9 0 1e-9 0\n")
+    assert decode.main(["pulse_width", "--folder", str(tmp_path)]) == 2
+    rows = [f"{index}e-9 0 {index}e-9 0 {index}e-9 0" for index in range(20)]
+    (tmp_path / decode.WAVES).write_text("\n".join(rows) + "\n")
+    assert decode.main(["pulse_width", "--folder", str(tmp_path)]) == 2
+    rows = [f"{index}e-9 0 {index}e-9 0 {index}e-9 0 {index}e-9 0" for index in range(20)]
+    rows[7] = "7e-9 0 7e-9 nan 7e-9 0 7e-9 0"
+    (tmp_path / decode.WAVES).write_text("\n".join(rows) + "\n")
+    assert decode.main(["pulse_width", "--folder", str(tmp_path)]) == 2
+
+
+def test_a_case_without_an_extreme_class_fails():
+    case = extreme_case()
+    case.fractions = [0.75 if fraction == 0.80 else fraction for fraction in case.fractions]
     with pytest.raises(decode.WaveError):
-        decode.comp_delays(time, comp, LEVEL, extreme_case())
+        decode.check_extremes(case)

@@ -135,66 +135,94 @@ def burst_edges(time, wave, level, case):
     return min(counts), max(counts)
 
 
-def extreme_pulses(time, wave, level, case):
-    """The pulses of the word whose sent fraction is one of the extremes.
+@dataclass
+class Pulse:
+    start_s: float
+    rise_s: float
+    fall_s: float
+    next_rise_s: float
 
-    Yields (bit, fraction), the drive's rising edge, the wave's first rise in that bit, and the
-    wave's falls and rises after it.
+
+def word_pulses(time, wave, level, case):
+    """The whole pulses of the word bits, and the word bits that are lost.
+
+    Returns ({bit index: Pulse}, [indices of lost bits]). A bit is lost unless the wave rises
+    exactly once inside it, in its first half: its pulse is missing, swallowed by the pulse before
+    it (a gap that the hold timer did not see), split in two, or turned over (ENV and COMP rise
+    within a few hundred ns of the carrier at every corner, so a rise late in the bit is a pulse's
+    end seen the wrong way round). A bit's pulse is whole when neither it nor the next bit is
+    lost, so that its share and delays are read over one bit, never across a swallowed gap.
     """
     rises = crossings(time, wave, level, True)
     falls = crossings(time, wave, level, False)
-    for index in range(case.word_first, case.word_first + case.word_count):
-        key = (case.bits[index], round(case.fractions[index], 3))
-        if key not in EXTREMES:
-            continue
+    last = case.word_first + case.word_count
+    own = {}
+    for index in range(case.word_first, min(last + 1, len(case.bits))):
         start = case.start_s + index * BIT_S
-        rise = rises[(rises >= start) & (rises < start + BIT_S)]
-        if len(rise) == 0:
-            raise WaveError(f"bit {index} has no rising edge")
-        later_falls = falls[falls > rise[0]]
-        if len(later_falls) == 0:
-            raise WaveError(f"bit {index} has no falling edge")
-        yield key, start, rise[0], later_falls, rises[rises > rise[0]]
+        inside = rises[(rises >= start) & (rises < start + BIT_S)]
+        own[index] = inside[0] if len(inside) == 1 and inside[0] < start + BIT_S / 2 else None
+    lost = [index for index in range(case.word_first, last) if own[index] is None]
+    whole = {}
+    for index in range(case.word_first, last):
+        rise, next_rise = own[index], own.get(index + 1)
+        if rise is None or next_rise is None:
+            continue
+        fall = falls[(falls > rise) & (falls < next_rise)]
+        if len(fall):
+            whole[index] = Pulse(case.start_s + index * BIT_S, rise, fall[0], next_rise)
+    return whole, lost
 
 
-def every_extreme(worst):
-    missing = [key for key in EXTREMES if key not in worst]
+def class_of(case, index):
+    return case.bits[index], round(case.fractions[index], 3)
+
+
+def check_extremes(case):
+    """The frame must send every extreme class, or its figures would be missing for want of a case."""
+    sent = {class_of(case, index) for index in range(case.word_first, case.word_first + case.word_count)}
+    missing = [key for key in EXTREMES if key not in sent]
     if missing:
         raise WaveError(f"the frame holds no pulse of {missing}")
+
+
+def extreme_pulses(pulses, case):
+    """(class, Pulse) of the whole pulses whose sent fraction is one of the extremes, in word order."""
+    for index, pulse in sorted(pulses.items()):
+        if class_of(case, index) in EXTREMES:
+            yield class_of(case, index), pulse
+
+
+def read_shares(pulses, case):
+    """Share of its bit that each whole pulse holds, high time over high plus the low time after it.
+
+    Returns {(bit, fraction): worst share}, the lowest share of a '1' class and the highest of a '0'
+    class, over the whole pulses of the word whose sent fraction is one of the extremes. A class
+    whose every pulse is lost is absent.
+    """
+    worst = {}
+    for key, pulse in extreme_pulses(pulses, case):
+        share = (pulse.fall_s - pulse.rise_s) / (pulse.next_rise_s - pulse.rise_s)
+        pick = min if key[0] == 1 else max
+        worst[key] = pick(worst.get(key, share), share)
     return worst
 
 
-def read_shares(time, wave, level, case):
-    """Share of its bit that each pulse of the wave holds, high time over high plus the low time after it.
-
-    Returns {(bit, fraction): worst share}, the lowest share of a '1' class and the highest of a '0'
-    class, over the pulses of the word whose sent fraction is one of the extremes.
-    """
-    worst = {}
-    for key, _, rise, falls, following in extreme_pulses(time, wave, level, case):
-        if len(following) == 0 or falls[0] > following[0]:
-            raise WaveError(f"a pulse of {key} is not whole, so it has no share")
-        share = (falls[0] - rise) / (following[0] - rise)
-        pick = min if key[0] == 1 else max
-        worst[key] = pick(worst.get(key, share), share)
-    return every_extreme(worst)
-
-
-def comp_delays(time, wave, level, case):
-    """COMP's rise and fall delays after the drive's edges, at the extreme pulses of the word.
+def comp_delays(pulses, case):
+    """COMP's rise and fall delays after the drive's edges, at the whole extreme pulses of the word.
 
     Returns {(bit, fraction): (rise_s, fall_s)} for the pulse of each class whose stretch (fall
-    less rise delay) is worst for its decision: the longest for a '0', the shortest for a '1'.
+    less rise delay) is worst for its decision: the longest for a '0', the shortest for a '1'. A
+    class whose every pulse is lost is absent.
     """
     worst = {}
-    for key, start, rise, falls, _ in extreme_pulses(time, wave, level, case):
-        delays = (rise - start, falls[0] - (start + key[1] * BIT_S))
+    for key, pulse in extreme_pulses(pulses, case):
+        delays = (pulse.rise_s - pulse.start_s, pulse.fall_s - (pulse.start_s + key[1] * BIT_S))
         if key in worst:
             stretch, previous = delays[1] - delays[0], worst[key][1] - worst[key][0]
             if (stretch <= previous) if key[0] == 0 else (stretch >= previous):
                 continue
         worst[key] = delays
-    return every_extreme(worst)
+    return worst
 
 
 def delay_figures(delays):
@@ -239,6 +267,26 @@ def frame_figures(time, waves, case, level):
         "comp_rises_per_burst_min": comp_fewest,
         "comp_rises_per_burst_max": comp_most,
     }
+
+
+def pulse_figures(time, waves, case, level):
+    """Lost bits, and the shares, margins and COMP delays of the pulses that are whole.
+
+    A lost bit does not void the frame: its count is a figure (bits_ok fails the frame's row
+    too), and every class with a whole pulse left still gives its worst share and delay.
+    """
+    check_extremes(case)
+    env, env_lost = word_pulses(time, waves["env"], level, case)
+    comp, comp_lost = word_pulses(time, waves["comp"], level, case)
+    for name, lost in (("ENV", env_lost), ("COMP", comp_lost)):
+        if lost:
+            print(f"decode: {name} has no whole pulse in word bits {', '.join(map(str, lost))}", file=sys.stderr)
+    shares, delays = read_shares(env, case), comp_delays(comp, case)
+    for name, found in (("ENV", shares), ("COMP", delays)):
+        missing = [key for key in EXTREMES if key not in found]
+        if missing:
+            print(f"decode: {name} has no whole pulse of {missing}, so their figures are not printed", file=sys.stderr)
+    return {"bits_lost": len(env_lost), "comp_bits_lost": len(comp_lost), **share_figures(shares), **delay_figures(delays)}
 
 
 def idle_figures(time, waves, case, level, output_start_s, inner_start_s=None):
@@ -289,8 +337,7 @@ def main(argv=None):
         else:
             figures = frame_figures(time, waves, case, level)
             if args.kind == "pulse_width":
-                figures.update(share_figures(read_shares(time, waves["env"], level, case)))
-                figures.update(delay_figures(comp_delays(time, waves["comp"], level, case)))
+                figures.update(pulse_figures(time, waves, case, level))
     except WaveError as error:
         print(f"decode: {error}", file=sys.stderr)
         return 2
