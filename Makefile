@@ -83,7 +83,8 @@ TRIM_CODES := 00 01 10 11
 
 # the characterisation, by hand outside CI, recorded in doc/characterisation.rst
 # a failed run does not stop the later runs, but it fails the target at the end.
-# --samples 0 keeps the sign-off's mismatch rows out of the plain runs
+# --samples 0 keeps the sign-off's mismatch rows out of the plain runs, and --at holds the trim
+# runs to the carriers that their tables read, so that the 1000 mV rows add no run there
 characterise: setup layout
 	@run() { \
 		folder=$$1; shift; \
@@ -95,9 +96,13 @@ characterise: setup layout
 	for code in $(TRIM_CODES); do \
 		trim="--at trim1=$${code%?} --at trim0=$${code#?}"; \
 		run trim_$${code}_threshold threshold --samples 0 $$trim; \
-		run trim_$${code}_current current --corner tt --samples 0 $$trim; \
-		run trim_$${code}_release release --corner tt --samples 0 $$trim; \
+		run trim_$${code}_current current --corner tt --samples 0 --at carrier_mv=220,600 $$trim; \
+		run trim_$${code}_current_fast current --corner fast --samples 0 --at carrier_mv=600 $$trim; \
+		run trim_$${code}_release release --corner tt --samples 0 --at carrier_mv=600 $$trim; \
 	done; \
+	run current_1000 current --samples 0 --at carrier_mv=1000; \
+	run release_1000 release --samples 0 --at carrier_mv=1000; \
+	run stress stress --samples 0; \
 	run pulse_width_1000 pulse_width --corner slow --samples 0 --at carrier_mv=1000; \
 	$(PYTHON) doc/characterisation.py || status=1; \
 	exit $${status:-0}
