@@ -18,9 +18,15 @@ TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", 
 STATUSES = ("met", "missed", "measured", "not measured")
 CODES = ("00", "01", "10", "11")
 SEEDS = (1, 2, 3)
-TRIM_BENCHES = ("threshold", "current", "release")
+TRIM_BENCHES = ("threshold", "current", "current_fast", "release")
+CORNERS = ("tt", "slow", "fast")
+STRESS_CARRIERS = (600, 1000)
 FOLDERS = ("hold_time", "pulse_width_seeds", *(f"trim_{code}_{bench}" for code in CODES for bench in TRIM_BENCHES),
-           "pulse_width_1000")
+           "current_1000", "release_1000", "stress", "pulse_width_1000")
+MISSING = "not measured"
+STRESS_PAIRS = ("vgs", "vgd", "vds")
+STRESS_FIGURE = re.compile(r"(vgs|vgd|vds)_max_(\w+)_v")
+STRESS_RUN = re.compile(r"(?P<corner>\w+?)_carrier_mv_(?P<carrier>\d+(?:\.\d*)?)")
 SOURCES = ("circuits", "benches", "layout", "tools", "tests/cases", "signoff", "characterisation")
 
 
@@ -248,24 +254,29 @@ def lowest(values):
 
 
 class Record:
-    """The runs that could be read, and every folder, row or figure that could not."""
+    """The runs that could be read, and every folder, row or figure that could not.
 
-    def __init__(self, entries, runs, problems):
+    A cell whose figure is missing, for whatever reason, reads "not measured", and the reason
+    is listed at the end of the record.
+    """
+
+    def __init__(self, entries, runs, problems, stress=None):
         self.entries, self.runs, self.problems = entries, runs, problems
+        self.stress = stress or {}
 
     def cell(self, text_of, folder, name, corner, **place):
         if folder not in self.runs:
-            return "not run"
+            return MISSING
         try:
             values = pick(self.runs[folder], folder, name, corner, **place)
         except RecordError as error:
             self.problems.append(str(error))
-            return "not measured"
+            return MISSING
         try:
             return text_of(values)
         except RecordError as error:
             self.problems.append(f"{folder}: the row {name} at {corner}: {error}")
-            return "not readable"
+            return MISSING
 
     def limit(self, name):
         if name not in self.entries:
@@ -315,6 +326,7 @@ def trim_part(record):
         ("threshold", "threshold", "fast", {}, "carrier-peak threshold, fast (mV)"),
         ("current", "supply_current", "tt", {"carrier_mv": 220}, "supply current while decoding, 220 mV (uA)"),
         ("current", "supply_current", "tt", {"carrier_mv": 600}, "supply current while decoding, 600 mV (uA)"),
+        ("current_fast", "current_fast", "fast", {"carrier_mv": 600}, "supply current while decoding, fast, 600 mV (uA)"),
         ("current", "current_idle", "tt", {"carrier_mv": 220}, "supply current idle after EN (uA)"),
         ("current", "enable_decode", "tt", {"carrier_mv": 220}, "bits decoded of 2 after EN rises"),
         ("release", "release", "tt", {"carrier_mv": 600}, "release from 600 mV (ns)"),
@@ -332,6 +344,8 @@ def trim_part(record):
 def pulse_carrier_part(record):
     figures = (
         ("pulse_width", "bits decoded"),
+        ("pulse_width_bits_lost", "bits without a whole ENV pulse"),
+        ("pulse_width_comp_bits_lost", "bits without a whole COMP pulse"),
         ("pulse_width_gap", "shortest COMP low time (ns)"),
         ("pulse_width_margin_one_65", "margin of a 65 % '1' (% of the bit)"),
         ("pulse_width_margin_one_80", "margin of an 80 % '1' (% of the bit)"),
@@ -343,6 +357,107 @@ def pulse_carrier_part(record):
              record.cell(single, "pulse_width_1000", name, "slow", carrier_mv=1000)]
             for name, words in figures]
     return list_table(["Figure", "Limit", "600 mV", "1000 mV"], rows, [46, 18, 18, 18])
+
+
+def corner_part(record, folder, figures):
+    """One row a figure, one column a corner, from a run at a 1000 mV carrier peak."""
+    rows = [[words, record.limit(name), *(record.cell(single, folder, name, corner, carrier_mv=1000) for corner in CORNERS)]
+            for name, words in figures]
+    return list_table(["Figure", "Limit", *CORNERS], rows, [46, 18, 12, 12, 12])
+
+
+def current_part(record):
+    return corner_part(record, "current_1000", (
+        ("current_1000", "supply current while decoding (uA)"),
+        ("enable_decode", "bits decoded of 2 after EN rises"),
+    ))
+
+
+def release_part(record):
+    return corner_part(record, "release_1000", (
+        ("release_assist_carrier", "assist's current while the carrier is on (% of its pull-down)"),
+        ("release_assist_carrier_current", "assist's current while the carrier is on (nA)"),
+        ("release_assist_pull", "assist's pull-down current (uA)"),
+        ("release", "release after the carrier (ns)"),
+    ))
+
+
+def stress_summary_part(record):
+    figures = (
+        ("stress_max", "largest voltage across a device (V)"),
+        ("stress_over", "devices past 1.65 V"),
+        ("stress_devices", "devices read"),
+    )
+    rows = [[words, record.limit(name), *(record.cell(single, "stress", name, "fast", carrier_mv=carrier)
+                                          for carrier in STRESS_CARRIERS)]
+            for name, words in figures]
+    return list_table(["Figure", "Limit", *(f"{carrier} mV" for carrier in STRESS_CARRIERS)], rows, [46, 18, 18, 18])
+
+
+def stress_device_part(record):
+    """|Vgs|, |Vgd| and |Vds| of every device that either stress run read, each carrier a column."""
+    devices = list(dict.fromkeys(name for carrier in STRESS_CARRIERS for name in record.stress.get(carrier, {})))
+    if not devices:
+        return [f"Each device's figures: {MISSING}.", ""]
+    rows = []
+    for name in devices:
+        cells = []
+        for carrier in STRESS_CARRIERS:
+            pairs = record.stress.get(carrier, {}).get(name)
+            cells.append(" / ".join(show(value, 3) for value in pairs) if pairs else MISSING)
+        rows.append([name, *cells])
+    return list_table(["Device", *(f"{carrier} mV" for carrier in STRESS_CARRIERS)], rows, [40, 30, 30])
+
+
+def read_post_log(path):
+    """{figure: value} of a post script's log. Its own notes start with its name and a colon."""
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise RecordError(f"cannot read {shown(path)}: {error.strerror}") from None
+    figures = {}
+    for count, line in enumerate(lines, 1):
+        if not line.strip() or re.match(r"\w+: ", line):
+            continue
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if not match:
+            raise RecordError(f"{shown(path)}, line {count}: cannot read {line!r}")
+        if match[1] in figures:
+            raise RecordError(f"{shown(path)}, line {count}: {match[1]} is printed twice")
+        figures[match[1]] = number(match[2], f"{shown(path)}, line {count}")
+    return figures
+
+
+def read_stress(runs, runs_folder):
+    """{carrier: {device: (|Vgs|, |Vgd|, |Vds|)}} of the stress runs at fast, each checked against values.csv."""
+    if "stress" not in runs:
+        return {}
+    found = {}
+    for log in sorted((runs_folder / "stress" / "spec" / "stress").glob("*/post.log")):
+        match = STRESS_RUN.fullmatch(log.parent.name)
+        if not match:
+            raise RecordError(f"cannot read the corner and carrier of the run folder {shown(log.parent)}")
+        carrier = number(match["carrier"], shown(log.parent))
+        if match["corner"] != "fast" or carrier not in STRESS_CARRIERS:
+            continue
+        figures = read_post_log(log)
+        pairs = {}
+        for name, value in figures.items():
+            figure = STRESS_FIGURE.fullmatch(name)
+            if figure:
+                pairs.setdefault(figure[2], {})[figure[1]] = value
+        incomplete = [device for device, values in pairs.items() if set(values) != set(STRESS_PAIRS)]
+        if incomplete:
+            raise RecordError(f"{shown(log)}: {', '.join(incomplete)} lack one of |Vgs|, |Vgd| and |Vds|")
+        if figures.get("stress_devices") != len(pairs):
+            raise RecordError(f"{shown(log)}: {len(pairs)} devices against stress_devices = {figures.get('stress_devices')}")
+        largest = max((max(values.values()) for values in pairs.values()), default=math.nan)
+        (printed,) = pick(runs["stress"], "stress", "stress_max", "fast", carrier_mv=carrier)
+        if not (math.isclose(largest, figures.get("stress_max_v", math.nan), rel_tol=1e-5)
+                and math.isclose(largest, printed.value, rel_tol=1e-5)):
+            raise RecordError(f"{shown(log)}: the devices' largest voltage {largest:g} is not the run's stress_max {printed.value:g}")
+        found[int(carrier)] = {device: tuple(values[pair] for pair in STRESS_PAIRS) for device, values in pairs.items()}
+    return found
 
 
 def git(*words):
@@ -377,6 +492,8 @@ def samples_of(record):
 
 def document(record, commit, changed, days, source):
     hold, seeds, trims, carrier = hold_part(record), pulse_seed_part(record), trim_part(record), pulse_carrier_part(record)
+    current, release = current_part(record), release_part(record)
+    stress_summary, stress_devices = stress_summary_part(record), stress_device_part(record)
     count = samples_of(record)
     missed = [f"{folder}: the row {row.name} was missed" + ", a stretch row" * bool(record.entries.get(row.name, {}).get("stretch"))
               for folder, rows in record.runs.items() for row in rows.values() if row.status == "missed"]
@@ -389,17 +506,21 @@ def document(record, commit, changed, days, source):
         "================",
         "",
         "The characterisation runs go beyond the sign-off. The hold timer and the pulse-width frame are",
-        "simulated over mismatch, the blocks at every trim code, and the pulse-width frame at a 1000 mV",
-        "carrier peak. Each is a ``signoff sim`` run of ``characterisation/ferdet.toml``, which holds the",
-        "sign-off rows and the rows of this record. The detector pair and the comparator are simulated",
-        "as their extracted layouts, every other block as its schematic. A limit marked stretch gates",
-        "nothing.",
+        "simulated over mismatch, the blocks at every trim code, the supply current, the release assist",
+        "and the pulse-width frame at a 1000 mV carrier peak, and the voltages across the devices on the",
+        "carrier nodes at fast. Each is a ``signoff sim`` run of ``characterisation/ferdet.toml``, which",
+        "holds the sign-off rows and the rows of this record. The detector pair and the comparator are",
+        "simulated as their extracted layouts, every other block as its schematic. A limit marked",
+        "stretch gates nothing. A figure that a run did not give reads \"not measured\", and the list at",
+        "the end says why.",
         "",
         "Hold timer over mismatch",
         "------------------------",
         "",
         "The hold_time testbench drives the hold timer through the hold testbench's drive chain, with",
-        "its bias and demodulator load, by one 300 ns high and one 300 ns low pulse at IN. Each delay is",
+        "its bias and demodulator load, by one 300 ns high and one 300 ns low pulse at IN. EN rises 10 ns",
+        "into the run, so that the operating point is that of the off state, and the pulses start 3 us",
+        "later (failure note \"Hold-timer seeds lost to one operating point\"). Each delay is",
         "the area between IN and OUT over the supply, as in the hold testbench. It is printed only when",
         "OUT stays below 10 % of the supply where IN is low and above 90 % where IN is high, so an output",
         "that never switched gives no delay and fails its row. The figures are taken over "
@@ -422,11 +543,48 @@ def document(record, commit, changed, days, source):
         "and a few nA of start-up.",
         "",
         *trims,
+        "The supply current at fast and 600 mV is that of the trim-code runs at fast, one run each.",
+        "",
+        "Supply current at 1000 mV",
+        "-------------------------",
+        "",
+        "The current testbench at a 1000 mV carrier peak at every corner, trim code 01, against the",
+        "25 uA goal that the sign-off holds at 220 and 600 mV. The current is the supply's average over",
+        "the burst of the testbench, as in the sign-off.",
+        "",
+        *current,
+        "Release assist at 1000 mV",
+        "-------------------------",
+        "",
+        "The release testbench at a 1000 mV carrier peak at every corner, trim code 01. The assist's",
+        "current while the carrier is on is given in % of its pull-down current, against the 1 % that",
+        "the sign-off asks at 600 mV.",
+        "",
+        *release,
+        "Device stress",
+        "-------------",
+        "",
+        "The stress testbench runs the bias, detector, release block and comparator, with RF from a",
+        "200 ohm source around VDD and a 40 MHz carrier for 1.5 us, at fast, the highest supply. For",
+        "every sg13_lv MOS of the detector and the release block with a terminal on RF, VS, SENSE,",
+        "TROUGH, BIAS or a node of an event sensor (a device of the release block on RF or TROUGH),",
+        "``tools/stress.py`` prints the largest \\|Vgs\\|, \\|Vgd\\| and \\|Vds\\| from the carrier's start to",
+        "250 ns after it, read from the netlists and the waves of the run. The rating is that of the",
+        "kit's process specification (SG13G2 Process Specification, 2.1 NMOS and 2.2 PMOS): VGS at most",
+        "1.65 V at 125 C, and BVDSS at least 2.0 V (NMOS) and 2.2 V (PMOS) at 0.13 um; 1.65 V is used",
+        "for every pair. The detector is its extracted layout, whose devices LVS matches to the",
+        "schematic's that are named here.",
+        "",
+        *stress_summary,
+        "Each device's \\|Vgs\\| / \\|Vgd\\| / \\|Vds\\| (V), at fast:",
+        "",
+        *stress_devices,
         "Pulse-width frame at 1000 mV",
         "----------------------------",
         "",
         "The pulse-width frame at slow without mismatch, at the sign-off's 600 mV and at 1000 mV carrier",
-        "peak.",
+        "peak. A bit is lost when ENV (or COMP) does not rise once in its first half; the shares and",
+        "margins are then those of the whole pulses left, and a class with none reads \"not measured\".",
         "",
         *carrier,
         "Runs",
@@ -461,7 +619,12 @@ def main(argv=None):
         return 1
     runs, problems = read_all(labels, args.runs)
     days = [datetime.date.fromtimestamp((args.runs / folder / "spec" / "values.csv").stat().st_mtime).isoformat() for folder in runs]
-    record = Record(entries, runs, problems)
+    try:
+        stress = read_stress(runs, args.runs)
+    except RecordError as error:
+        problems.append(str(error))
+        stress = {}
+    record = Record(entries, runs, problems, stress)
     try:
         text = document(record, commit, ", ".join(changed), days, shown(args.runs))
     except RecordError as error:
