@@ -182,8 +182,13 @@ signoff` runs both sign-off configurations, as CI does, and `make crossings` run
 testbench, the model testbench, the whole frame and the pulse-width frame at the four crossing
 corners (see the record "Crossing corners" in doc/). `make characterise` runs the hold timer and
 the pulse-width frame over fixed seeds, the threshold, currents and release at every TRIM code
-and the pulse-width frame at 1 V, and writes the record "Characterisation" in doc/ (about 105
-CPU-minutes). `make model` runs the model testbench at every corner, and
+(and the current at fast), the current, the release assist and the pulse-width frame at 1 V, and
+the stress testbench at fast, and writes the record "Characterisation" in doc/ (about 105
+CPU-minutes before the current at fast and at 1 V, the release at 1 V and the stress testbench
+were added, not timed since). The stress testbench (`signoff sim characterisation/ferdet.toml
+stress`) prints the largest |Vgs|, |Vgd| and |Vds| of every device on the carrier nodes, which
+`tools/stress.py` finds in the detector's and release block's netlists. `make model` runs the
+model testbench at every corner, and
 `make plots RUN=folder COMMIT=hash` writes the datasheet's plots from a sign-off run's folder.
 `python3 -m tools.area circuits/ferdet_hold.sp ferdet_hold` prints a block's device area.
 
