@@ -4,10 +4,8 @@ ferdet hold timer, edge delays of one high and one low pulse
 vdd vdd 0 {vdd}
 vhold vdd_hold 0 {vdd}
 
-* bias, enabled 10 ns into the run. With EN high from t=0 the operating point of the bias
-* failed at one of 30 seeds at slow (doc/failures/hold-time-seeds-operating-point.rst); with EN
-* low it needs only gmin stepping, as in the current testbench. The timer itself draws no bias,
-* and the pulses start 3 us later, once NB has settled and the demodulator load is ready
+* bias and demodulator enabled 10 ns into the run, because with EN high from t=0 the operating
+* point failed at one seed at slow. the pulses start 3 us later, once NB has settled
 venable en 0 pwl 0 0 10n 0 11n {vdd}
 rtrim1 trim1 0 1k
 xbias vdd 0 en vdd trim1 nb pb ferdet_bias

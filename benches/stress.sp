@@ -1,7 +1,4 @@
 ferdet stress
-* voltages across the devices on RF, VS and the release block's sensor and event nodes under a
-* large carrier. tools/stress.py reads the waves and the detector's and release block's
-* netlists, and prints each device's largest |Vgs|, |Vgd| and |Vds|
 .param carrier_mv=600
 .param tcut=2.5u
 
@@ -25,15 +22,12 @@ xrel vdd 0 en rf nb pb vs vr ferdet_release
 xcmp vdd 0 en vs vr nb pb comp ferdet_comparator
 xload load comp vdd 0 sg13g2_inv_1
 
-* every node of the circuit, without the devices' own inner nodes: the post reads every node of
-* the detector and the release block, and their names are not typed here, so that a new node
-* is not missed
+* every node, because the post finds the devices and their nets in the netlists
 .save all nointernals
 .control
 set wr_vecnames
 set wr_singlescale
-* the step is held to 0.5 ns, 50 points in a carrier period, so a crest is caught within 0.2 %.
-* the waves are kept from 50 ns before the carrier
+* 0.5 ns steps, 50 points a carrier period, so a crest is caught within 0.2 %
 tran 0.5n 2.75u 0.95u 0.5n
 wrdata stress.txt all
 let carrier = v(rf) - v(vdd)

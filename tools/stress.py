@@ -1,26 +1,8 @@
-"""Voltages across the devices on RF, VS and the release block's sensor and event nodes.
-
-Run by sign-off after benches/stress.sp, as python3 -m tools.stress, from the project's root
-with SIGNOFF_DIR set to the run's folder. It reads the connections of the detector and the
-release block from the deck's instance lines, their devices from circuits/ferdet_detector.sp and
-circuits/ferdet_release.sp, and their node voltages from the waves that the deck wrote, and prints
-for each device its largest |Vgs|, |Vgd| and |Vds| while the carrier is on and just after it,
-then the largest of all and the count of devices past the rating.
-
-The devices are every sg13_lv MOS of the two blocks with a terminal (drain, gate, source or
-body) on a carrier node: RF, VS, the release block's SENSE, TROUGH and BIAS, and every node of a
-sensor. The sensors are the release block's MOS devices with a terminal on RF or TROUGH, the two
-ways by which the carrier enters it, so a device added in series with a sensor brings its node
-in. The supply rails are left out of the nodes, since every block sits on them.
+"""Largest |Vgs|, |Vgd| and |Vds| of every device on the carrier nodes, from benches/stress.sp.
 
 The rating is that of the kit's sg13_lv MOS in the SG13G2 Process Specification (sections 2.1
-and 2.2): VGS at most 1.65 V at 125 C, and a drain-source breakdown BVDSS of at least 2.0 V
-(NMOS) and 2.2 V (PMOS) at 0.13 um. 1.65 V is used for all three pairs, the lowest of these.
-
-The detector is simulated as its extracted layout. Its devices are renumbered there, but LVS
-matches them to the schematic's, so each schematic device is read from the voltages of its nets,
-and an inner net is probed as v(xdet.well). A net that the waves do not hold stops the script
-with an error, as do missing or garbled waves or netlists.
+and 2.2): VGS at most 1.65 V at 125 C, and BVDSS at least 2.0 V (NMOS) and 2.2 V (PMOS) at
+0.13 um. 1.65 V, the lowest of these, is used for all three pairs.
 """
 
 import argparse

@@ -17,13 +17,18 @@ timestep too small ... trouble with node nb", after dynamic gmin stepping, true 
 and source stepping had all failed, with NaN on every node. The same deck run by hand on that
 seed stopped the same way. The 30 seeds at fast, run alone, all printed.
 
-Cause. The deck held EN high from t=0, so the operating point had to find the running bias
-cell, with its start-up circuit, at once. At that seed the solver found no solution. signoff
-marks a row not measured when any of its runs gives no value, and one row holds both corners,
-so the single failed seed at slow emptied the fast column as well.
+Cause. The deck held EN high from t=0, so the operating point had to find the running bias,
+hold timer and demodulator at once. Copies of the seed-29 deck, operating point only, narrowed
+it down: the bias alone, the bias with the hold timer, and the bias with the demodulator but no
+hold timer all solved, and so did all three with the demodulator's EN at 0 V or stepped up at
+20 ns. Only all three with the demodulator enabled from t=0, its input driven by the hold timer,
+failed. So the trigger is the enabled demodulator behind the hold timer, not the bias cell on its
+own. signoff marks a row not measured when any of its runs gives no value, and one row holds both
+corners, so the single failed seed at slow emptied the fast column as well.
 
-Fix. EN is low at the operating point and rises at 10 ns, the state from which the current
-testbench starts (it needs only gmin stepping), and the pulses start 3 us later, after NB has
+Fix. EN of the bias and the demodulator is low at the operating point and rises at 10 ns, the
+state from which the current testbench starts (it needs only gmin stepping), and the pulses start
+3 us later, after NB has
 settled (within about 1 us at seed 29, slow) and the demodulator load is ready. The hold timer
 draws no bias itself. At seed 29 the operating point then completed by dynamic gmin stepping.
 The levels and windows are unchanged, moved by the same 3 us, so an output that never switched
