@@ -36,6 +36,8 @@ xloadcrest ldcrest compcrest vdd 0 sg13g2_inv_1
 
 .save v(vdd) v(compzero) v(compcrest) v(vszero) v(vrzero) v(vscrest) v(vrcrest) v(rfzero)
 .save v(xdetzero.well) i(vrfdc) i(vbias)
+.save @n.xrelzero.xbound.nsg13_lv_nmos[ids] @n.xrelcrest.xbound.nsg13_lv_nmos[ids]
+.save @n.xrelzero.xclamp.nsg13_lv_pmos[ids]
 
 * the release counts only for a receiver that saw the carrier: COMP must stay high over the
 * last 200 ns of it, or no release figure is printed and the row fails
@@ -70,7 +72,8 @@ else
   echo "release: COMP was not steady high over the last 200 ns of carrier, so no release is timed"
 end
 
-* rest offset, clamp level and the clamp's share of the supply current at the carrier
+* rest offset, the level that VS settles to under the carrier, and the currents that the carrier
+* draws from RF: the whole rise of one detector and release block, and the clamp's own share
 meas tran vs_rest avg v(vszero) from=0.7u to=0.95u
 meas tran vr_rest avg v(vrzero) from=0.7u to=0.95u
 let offset_mv = (vr_rest - vs_rest)*1e3
@@ -80,8 +83,24 @@ let clamp_mv = (vs_on - vr_on)*1e3
 meas tran irf_on avg i(vrfdc) from=2.1u to=2.45u
 meas tran irf_off avg i(vrfdc) from=0.7u to=0.95u
 let tank_ua = -irf_on*1e6/2
-let clamp_ua = (irf_off - irf_on)*1e6/2
-print offset_mv clamp_mv tank_ua clamp_ua
+let rf_rise_ua = (irf_off - irf_on)*1e6/2
+meas tran clamp_a avg @n.xrelzero.xclamp.nsg13_lv_pmos[ids] from=2.1u to=2.45u
+let clamp_ua = abs(clamp_a)*1e6
+print offset_mv clamp_mv tank_ua rf_rise_ua clamp_ua
+
+* the assist's sink while the carrier is on, against its pull-down once it fires after the cut
+meas tran assist_zero_on_a avg @n.xrelzero.xbound.nsg13_lv_nmos[ids] from=2.1u to=2.45u
+meas tran assist_crest_on_a avg @n.xrelcrest.xbound.nsg13_lv_nmos[ids] from=2.1u to=2.45u
+meas tran assist_zero_peak_a max @n.xrelzero.xbound.nsg13_lv_nmos[ids] from=2.1u to=2.45u
+meas tran assist_pull_a max @n.xrelzero.xbound.nsg13_lv_nmos[ids] from=2.5u to=2.6u
+let assist_carrier_na = abs(assist_zero_on_a)*1e9
+if abs(assist_crest_on_a)*1e9 gt assist_carrier_na
+  let assist_carrier_na = abs(assist_crest_on_a)*1e9
+end
+let assist_carrier_peak_na = abs(assist_zero_peak_a)*1e9
+let assist_pull_ua = abs(assist_pull_a)*1e6
+let assist_carrier_pct = 100*assist_carrier_na*1e-3/assist_pull_ua
+print assist_carrier_na assist_carrier_peak_na assist_pull_ua assist_carrier_pct
 
 * supply current of the bias cell at rest, its two core branches and a few nA of start-up
 meas tran bias_supply_a avg i(vbias) from=0.7u to=0.95u

@@ -126,29 +126,34 @@ xsw1 V1 S1B SRC VDD sg13_lv_pmos w=0.5u l=0.13u
 * same as the C1 switch so the injected charge matches
 xsw2 V2 S2B SRC VDD sg13_lv_pmos w=0.5u l=0.13u
 
-* c1 and c2, 10 and 9 equal units for a decision at 52.6 % of the bit, the middle of the read
-* shares that the pulse-width testbench measured over corners and carriers (61.4 % lowest for a
-* '1' at fast and 220 mV, 43.9 % highest for a '0' at slow and 600 mV)
-* unit of about 27 fF, perimeter included, so the ratio holds over the cap corner
-xc1u0 V1 VSS cap_cmim w=4.2u l=4.2u
-xc1u1 V1 VSS cap_cmim w=4.2u l=4.2u
-xc1u2 V1 VSS cap_cmim w=4.2u l=4.2u
-xc1u3 V1 VSS cap_cmim w=4.2u l=4.2u
-xc1u4 V1 VSS cap_cmim w=4.2u l=4.2u
-xc1u5 V1 VSS cap_cmim w=4.2u l=4.2u
-xc1u6 V1 VSS cap_cmim w=4.2u l=4.2u
-xc1u7 V1 VSS cap_cmim w=4.2u l=4.2u
-xc1u8 V1 VSS cap_cmim w=4.2u l=4.2u
-xc1u9 V1 VSS cap_cmim w=4.2u l=4.2u
-xc2u0 V2 VSS cap_cmim w=4.2u l=4.2u
-xc2u1 V2 VSS cap_cmim w=4.2u l=4.2u
-xc2u2 V2 VSS cap_cmim w=4.2u l=4.2u
-xc2u3 V2 VSS cap_cmim w=4.2u l=4.2u
-xc2u4 V2 VSS cap_cmim w=4.2u l=4.2u
-xc2u5 V2 VSS cap_cmim w=4.2u l=4.2u
-xc2u6 V2 VSS cap_cmim w=4.2u l=4.2u
-xc2u7 V2 VSS cap_cmim w=4.2u l=4.2u
-xc2u8 V2 VSS cap_cmim w=4.2u l=4.2u
+* c1 and c2, 12 and 11 equal units for a decision at 52.2 % of the bit, the middle of the read
+* shares that the pulse-width testbench measured over corners and carriers (61.2 % lowest for a
+* '1' at fast and 220 mV, 43.0 % highest for a '0' at slow and 600 mV)
+* unit of about 22 fF, perimeter included, so the ratio holds over the cap corner and both
+* capacitors keep the total of the earlier 10:9 array
+xc1u0 V1 VSS cap_cmim w=3.8u l=3.8u
+xc1u1 V1 VSS cap_cmim w=3.8u l=3.8u
+xc1u2 V1 VSS cap_cmim w=3.8u l=3.8u
+xc1u3 V1 VSS cap_cmim w=3.8u l=3.8u
+xc1u4 V1 VSS cap_cmim w=3.8u l=3.8u
+xc1u5 V1 VSS cap_cmim w=3.8u l=3.8u
+xc1u6 V1 VSS cap_cmim w=3.8u l=3.8u
+xc1u7 V1 VSS cap_cmim w=3.8u l=3.8u
+xc1u8 V1 VSS cap_cmim w=3.8u l=3.8u
+xc1u9 V1 VSS cap_cmim w=3.8u l=3.8u
+xc1u10 V1 VSS cap_cmim w=3.8u l=3.8u
+xc1u11 V1 VSS cap_cmim w=3.8u l=3.8u
+xc2u0 V2 VSS cap_cmim w=3.8u l=3.8u
+xc2u1 V2 VSS cap_cmim w=3.8u l=3.8u
+xc2u2 V2 VSS cap_cmim w=3.8u l=3.8u
+xc2u3 V2 VSS cap_cmim w=3.8u l=3.8u
+xc2u4 V2 VSS cap_cmim w=3.8u l=3.8u
+xc2u5 V2 VSS cap_cmim w=3.8u l=3.8u
+xc2u6 V2 VSS cap_cmim w=3.8u l=3.8u
+xc2u7 V2 VSS cap_cmim w=3.8u l=3.8u
+xc2u8 V2 VSS cap_cmim w=3.8u l=3.8u
+xc2u9 V2 VSS cap_cmim w=3.8u l=3.8u
+xc2u10 V2 VSS cap_cmim w=3.8u l=3.8u
 * estimated wire load, routed alike
 xw1 V1 VSS cparasitic c=2f
 xw2 V2 VSS cparasitic c=2f

@@ -23,8 +23,25 @@ xsensebiass BIAS NB VSS VSS sg13_lv_nmos w=4u l=8u ng=4
 * holds BIAS against the carrier that the crest sensor's gate capacitance couples onto it
 xsensebiasc VDD BIAS cap_cmim w=12u l=12u
 * well on its source, like the bias diode and the trough sensor
-xcrest SENSE BIAS RF RF sg13_lv_pmos w=4u l=1u ng=4
-xtrough SENSE TROUGH VDD VDD sg13_lv_pmos w=4u l=1u ng=4
+xcrest CRESTD BIAS RF RF sg13_lv_pmos w=4u l=1u ng=4
+xtrough TROUGHD TROUGH VDD VDD sg13_lv_pmos w=4u l=1u ng=4
+
+* sensor current bound
+* each sensor reaches SENSE through an NMOS whose gate sits at LIMIT, so once an event is
+* registered its current stops near a few uA instead of growing with the carrier. the series
+* device takes the rest of RF's swing off the crest sensor's drain. minimum length, because
+* its gate-source capacitance loads SENSE: at 6 um by 2 um it held SENSE up for tens of ns
+* after the carrier and delayed the assist
+xcrestlimit CRESTD LIMIT SENSE VSS sg13_lv_nmos w=1u l=0.13u
+xtroughlimit TROUGHD LIMIT SENSE VSS sg13_lv_nmos w=1u l=0.13u
+* two PB copies into a copy of the series device over a copy of the SENSE diode, so the bound
+* follows the bias current. 0.3 um wide: at 0.15 um the copies' mismatch spread the bound so
+* far that some parts never armed under a 600 mV carrier at slow
+xlimitsource LIMIT PB VDD VDD sg13_lv_pmos w=4u l=2u ng=2
+xlimittop LIMIT LIMIT LIMITMID VSS sg13_lv_nmos w=0.3u l=0.13u
+xlimitbottom LIMITMID LIMITMID VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* holds LIMIT against the drain swing that the series devices couple onto it every cycle
+xlimitc LIMIT VSS cap_cmim w=8u l=8u
 * 100 fF and about 330 kohm pass the carrier onto the trough sensor's gate and hold it at BIAS
 * between bits. 33 ns, so TROUGH is back at BIAS within a few carrier periods after a large
 * carrier
@@ -50,20 +67,40 @@ xquietup QUIET PB VDD VDD sg13_lv_pmos w=8u l=2u
 * carrier near the threshold
 xquietn FIREB QUIET VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 xquietp FIREB QUIET VDD VDD sg13_lv_pmos w=0.6u l=0.5u
+xfiren FIRE FIREB VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+xfirep FIRE FIREB VDD VDD sg13_lv_pmos w=0.6u l=0.5u
 
 * arming timer
-* events pull ARMB low through 0.6 times the SENSE diode against a PB copy of about 0.6 uA,
+* events pull ARMB low through 0.75 times the SENSE diode against a PB copy of about 0.6 uA,
 * so arming needs larger events than holding QUIET, and a steady carrier that arms the assist
-* also holds QUIET (nominal levels 115 against 92 mV at slow, 180 against 150 mV at fast).
-* ARMB recharges on about 100 fF within 100 to 200 ns after the carrier and ends the assist,
-* which never acts at rest
-xarmpull ARMB SENSE VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+* also holds QUIET (nominal levels 98 against 90 mV at slow, 151 against 135 mV at fast).
+* without a firing ARMB recharges on about 100 fF within 100 to 200 ns after the carrier and
+* ends the assist, which never acts at rest. the mirror is a quarter wider than the bound alone
+* allowed, because bounded events below the mean bound left some parts unarmed
+xarmpull ARMB SENSE VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 xarmup ARMB PB VDD VDD sg13_lv_pmos w=6u l=2u ng=3
 xarmc ARMB VSS cap_cmim w=8u l=8u
+* long devices, because ARMB crosses the threshold slowly once per bit. the weak NMOS puts the
+* threshold well above mid-rail: the bounded events hold ARMB only about 0.4 V down under a
+* large carrier at fast, and with a mid-rail threshold the assist disarmed there before it
+* fired. 6 um long, so the inverter draws little while ARMB sits there
+xarmn ARM ARMB VSS VSS sg13_lv_nmos w=0.15u l=6u
+xarmp ARM ARMB VDD VDD sg13_lv_pmos w=0.5u l=2u
+* once the assist fires, a 2 uA PB copy recharges ARMB and ends it some 30 ns later. the NMOS
+* switches hold VS down with the full bound current for as long as the assist is armed, which
+* cost about 1.7 uA at 600 mV and tt with the arming timer alone. FIRE stays low while events
+* hold QUIET, so the arming levels do not depend on it
+xarmstop ARMS PB VDD VDD sg13_lv_pmos w=20u l=2u ng=10
+xarmstopsw ARMB FIREB ARMS VDD sg13_lv_pmos w=1u l=0.13u
 
 * assist sink, on only when armed and fired
-xarm ASSIST1 ARMB VS VDD sg13_lv_pmos w=4u l=0.13u
-xfire ASSIST2 FIREB ASSIST1 VDD sg13_lv_pmos w=4u l=0.13u
+* the switches are NMOS, so neither depends on a gate at VDD while VS rises above VDD under a
+* large carrier. they sit above the bound device, whose source stays on VSS: below it, its
+* source rose some 0.35 V while the assist was off, and its gate capacitance threw NB down when
+* the assist fired. the arm switch is on top, so the fire switch sees at most VDD less a
+* threshold while the carrier lifts VS
+xarm VS ARM ASSIST1 VSS sg13_lv_nmos w=4u l=0.13u
+xfire ASSIST1 FIRE ASSIST2 VSS sg13_lv_nmos w=4u l=0.13u
 * one wide finger, 20 uA at tt (operating point), PTAT like the sinks
 xbound ASSIST2 NB VSS VSS sg13_lv_nmos w=40u l=2u
 
@@ -80,5 +117,6 @@ xoffenbp ENB EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xoffenbn ENB EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xoffassist1 ASSIST1 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 xoffassist2 ASSIST2 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+xofflimit LIMIT ENB VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 
 .ends ferdet_release

@@ -531,7 +531,7 @@ def document(record, commit, changed, days, source):
         "-------------------------------",
         "",
         "The pulse-width frame at a 600 mV carrier peak at slow, for seeds 1, 2 and 3 and without",
-        "mismatch. The margins are those of the two classes of pulse nearest the 10:9 decision point.",
+        "mismatch. The margins are those of the two classes of pulse nearest the 12:11 decision point.",
         "",
         *seeds,
         "Trim codes",

@@ -44,6 +44,8 @@ ROWS = [
  ('release', 'VR − VS at rest (mV)', '', [('offset_mv', 1)], 600),
  ('release', 'VS − VR under 600 mV (mV)', '', [('clamp_mv', 0)], 600),
  ('release', 'tank current under 600 mV, one detector (uA)', '', [('tank_ua', 2)], 600),
+ ('release', "clamp's own current under 600 mV (uA)", '', [('clamp_ua', 2)], 600),
+ ('release', "assist's current under 600 mV (% of its pull-down)", 'at most 1', [('assist_carrier_pct', 2)], 600),
  ('release', 'peak junction forward bias (mV)', '', [('junction_forward_mv', 0)], 600),
  ('threshold', 'carrier-peak threshold (mV)', '70 to 170', [('carrier_mv', 2)], None),
  ('startup', 'settle_us, worst case (us)', 'at most 10', [('settle_us', 2)], None),

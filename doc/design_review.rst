@@ -524,3 +524,73 @@ unless the row names another run.
      - CI runs only the release seeds at slow, on the figure that the release testbench prints.
        The hold seeds, the TRIM codes and the 1 V frame are make characterise.
      - .ci/run's printed CPU time
+
+Review after the timing revision
+--------------------------------
+
+The landed project was read again at a design review, with its CI run on a clean clone, the
+current testbench run at other corners and carriers, and the current split into its paths with
+0 V sources on copies of that testbench. Its cases are H1 to H6. Figures come from the sign-off
+run named in the README's results section unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - H1
+     - The current grew with the carrier past the budget: 20.6 uA at tt and 27.7 uA at fast while
+       decoding 600 mV, most of the rise in the event sensors through the SENSE diode.
+     - serious
+     - Each sensor reaches SENSE through a minimum-length NMOS at LIMIT, so its current stops at a
+       few uA once its event is registered (failure notes "Sensor bound devices loaded SENSE" and
+       "Bounded events left some parts unarmed"). The assist's switches hold VS with the full
+       bound current while armed, so a firing now ends the arming some 30 ns later (failure note
+       "Assist held VS down while it stayed armed"). Decoding 600 mV draws {IDD_TT600} uA at tt and
+       {IDD_FAST600} uA at fast. clamp_ua is now the clamp device's own current, and the rise of
+       the tank current is rf_rise_ua.
+     - rows supply_current_corners and supply_current_600; the 1000 mV current in the record
+       "Characterisation"
+   * - H2
+     - The assist's PMOS fire switch turned on from its source under a 1 V carrier.
+     - serious
+     - Both switches are NMOS, driven by active-high ARM and FIRE. They sit between VS and the
+       bound device, not below it, because below it the bound device's gate capacitance threw NB
+       down at every firing (failure note "Assist switches below the bound device threw NB
+       down"). ARM's inverter has its threshold well above mid-rail (failure note "Assist disarmed
+       before it fired at fast"). The arming levels on a slowly falling carrier are 115, 98 and
+       151 mV at tt, slow and fast, against release levels of 102, 90 and 135 mV (single runs of
+       a deck outside the project, schematic of the release block): 12 to 20 mV lower than before
+       the bound, and closer to the release levels.
+     - row assist_during_carrier; the 1000 mV release in the record "Characterisation"
+   * - H3
+     - The device stress under a large carrier was unknown.
+     - moderate
+     - The stress testbench prints each device's largest |Vgs|, |Vgd| and |Vds| at fast, 600 and
+       1000 mV, against 1.65 V.
+     - record "Characterisation"
+   * - H4
+     - The characterisation record was empty where it mattered.
+     - moderate
+     - One hold-timer seed at slow failed its operating point and emptied both corners (failure
+       note "Hold-timer seeds lost to one operating point"). The pulse-width post counts lost
+       bits and still prints what it can read. make crossings and make characterise were run on
+       the circuit of this revision.
+     - records "Characterisation" and "Crossing corners"
+   * - H5
+     - The sign-off runs take more than 170 CPU-minutes.
+     - moderate
+     - A third attempt, a looser truncation tolerance, cut the frame's CPU to about 0.8 but moved
+       its timing figures by 1.2 ns, and with trtol doubled the short pulse-width copy stopped at
+       25 of 25 supply values (failure note "Looser truncation tolerance in the whole-receiver
+       testbenches"). The budget stays open with its figure.
+     - .ci/run's printed CPU time
+   * - H6
+     - The four timing rows stood after three recorded attempts.
+     - minor
+     - No new attempt was asked. The bound changed them: {TIMING_ROWS}
+     - rows pulse_gap, pulse_margin_one, pulse_margin_zero and release_mismatch

@@ -26,7 +26,7 @@ from model import parameters  # noqa: E402
 CORNERS = ("tt", "slow", "fast")
 COLOURS = {"tt": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
-DECISION_PCT = 100 * 10 / 19
+DECISION_PCT = 100 * 12 / 23
 EXTREMES = (("one_65", "'1' 65 %"), ("one_80", "'1' 80 %"), ("zero_35", "'0' 35 %"), ("zero_20", "'0' 20 %"))
 
 

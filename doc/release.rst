@@ -31,10 +31,11 @@ clamp PMOS, whose source is VS. The clamp then carries
   I_C = I_G · (W_C / W_G) · exp((VS − VR) / (n·U_T))
 
 which is about 10 nA at VS = VR, two percent of the sink, so the trip is not moved. At 600 mV
-the diode's crests are in strong inversion, so the clamp balances 215 to 270 mV above VR. The
-current that the detector and release block draw from the tank at 600 mV is 8.1 uA at tt
-(release testbench, tank_ua, single run on the schematic), and it is counted in the supply
-current.
+the diode's crests are in strong inversion, so the clamp balances 215 to 270 mV above VR and
+carries 3.4 to 3.6 uA while the carrier is on (release testbench, clamp_ua, the clamp device's
+own current). The whole current that one detector and release block draw from the tank under the
+carrier is tank_ua, and its rise over the rest current rf_rise_ua, which also holds the crest
+sensor's share. Both are counted in the supply current.
 
 Release assist
 --------------
@@ -50,12 +51,28 @@ e-fold more for every n·U_T of carrier, so events start at a few n·U_T of carr
 well below the detection threshold, and every carrier able to lift VS arms the assist. A sink of
 4·I_B takes the sensors' rest current, so only an event's excess reaches the mirrors.
 
+Each sensor reaches SENSE through a minimum-length NMOS whose gate LIMIT is set by a PB copy
+into copies of that device and of the SENSE diode. Once an event is registered, a sensor's
+current stops at a few uA (7.4 uA at the crest of a 600 mV carrier at slow) instead of growing
+with the carrier, and the series device takes the rest of RF's swing. Carriers near the
+thresholds are not clipped, so the release and arming levels stay where they were.
+
 Two timing nodes follow. Events pull QUIET low through a six-fold mirror against a PB copy of
-about 0.8 uA, and once they stop QUIET recharges through its own device capacitance and a small
-inverter fires the assist. Events also pull ARMB low through a weaker mirror against a smaller PB
+about 0.8 uA, and once they stop QUIET recharges through its own device capacitance and two small
+inverters raise FIRE. Events also pull ARMB low through a weaker mirror against a smaller PB
 copy, so arming needs a larger event than holding QUIET, and an armed assist cannot fire between
-the events of a steady carrier. ARMB recharges on 25 fF and ends the assist 100 to 200 ns after
-the carrier. The assist never acts at rest, because no event has armed it.
+the events of a steady carrier. ARM follows ARMB through an inverter whose threshold lies well
+above mid-rail, because the bounded events hold ARMB only about 0.4 V down under a large carrier
+at fast. Once the assist fires, a 2 uA PB copy switched by FIREB recharges ARMB and ends it some
+30 ns later. Without a firing, ARMB recharges on about 100 fF and disarms 100 to 200 ns after the
+carrier. The assist never acts at rest, because no event has armed it.
+
+The assist's two switches are NMOS devices driven by the active-high ARM and FIRE, between VS
+and the bound device, whose source stays on VSS. The ARM switch is on top and passes VS only up
+to VDD less a threshold, so neither switch depends on a gate at VDD while VS rises above VDD
+under a large carrier. Placed below the bound device instead, the switches let its source rise
+while the assist was off, and its gate capacitance threw NB down when it fired (failure note
+"Assist switches below the bound device threw NB down").
 
 Near the detection threshold an event spans about a third of a half-period, so the longest gap
 between events is about 4 ns, and the fire delay (about 15 ns after the last event at slow, 8 ns

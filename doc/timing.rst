@@ -124,20 +124,55 @@ detector and comparator extracted. Only the third design was built.
 Design 1 passes the gap, but its release level lies above the slow threshold, so an armed carrier
 between the two would be released while it is still present. Design 3 with the events sunk by
 5·I_B passes too, but over 16 seeds at fast its arming level fell below its release level in some
-parts (the difference ranged from −15 to +90 mV) and lay above 220 mV in others. Design 3 is the
-circuit: in the pulse-width frame (signoff sim, schematic with the detector and comparator
-extracted) its gap is 113.3 ns at slow and 600 mV against 105.0 ns before, 134.2 ns at tt and
-154.4 ns at fast. The row pulse_gap stays open at slow with that figure.
+parts (the difference ranged from −15 to +90 mV) and lay above 220 mV in others. Design 3 was the
+circuit until the current was bounded: in the pulse-width frame (signoff sim, schematic with the
+detector and comparator extracted) its gap is 113.3 ns at slow and 600 mV against 105.0 ns before, 134.2 ns at tt and
+154.4 ns at fast. The row pulse_gap stayed open at slow with that figure.
+
+Design 4 is the circuit since the current at large carriers was bounded. Each sensor reaches
+SENSE through a series NMOS that stops its current at a few uA, the assist's switches are NMOS
+devices driven by ARM and FIRE, ARM's inverter has its threshold well above mid-rail, and a firing
+ends the arming some 30 ns later (design note "Release after carrier loss"). The bounded sensors
+let SENSE go sooner after a large carrier, so the lag at slow and 600 mV fell. Its levels were
+measured with ARM's own switch at VDD/2 on the same slowly falling carrier, and the landed
+circuit's with ARMB at VDD/2, because its PMOS switch had no threshold of its own (single runs of a
+deck outside the project, schematic of the release block):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Gap (ns)
+     - Release level slow, tt, fast (mV)
+     - Arming level slow, tt, fast (mV)
+     - Release (ns)
+   * - 3, measured this way
+     - 113.3
+     - 90, 102, 137
+     - 115, 135, 177
+     - 53.1
+   * - 4: sensors bounded, NMOS switches, arming ended by the firing
+     - {GAP_SLOW}
+     - 90, 102, 135
+     - 98, 115, 151
+     - {RELEASE_SLOW}
+
+The arming levels of design 4 lie 12 to 20 mV lower than those of design 3, and 8 to 16 mV above
+the release levels, against 25 to 40 mV before. The arm mirror was made a quarter wider so that
+every one of 30 seeds at slow still arms under a 600 mV carrier (failure note "Bounded events left
+some parts unarmed"), and that lowered the arming levels. A mirror half again as wide put the
+arming level at slow within 1 mV of the release level, so it was not used.
 
 Decision margins
 ----------------
 
 The decision point lies between the shortest 65 % '1', read at fast and 220 mV where the channel
 shortens a burst, and the longest 35 % '0', read at slow and 600 mV where it lengthens one. Their
-read shares in the same frames were 61.4 % and 43.9 %, a window of 17.5 % of the bit against the
-18 % that two margins of 9 % need. C1:C2 is 10:9 (52.6 %), the middle of that window, so both
-margins are about 8.7 %. A further 0.5 % of window (5 ns) needs the same cut in the lag at slow and
-600 mV as the gap does. Each design above moved the window by the lag that it cut at slow and
+read shares with design 3 were 61.4 % and 43.9 %, a window of 17.5 % of the bit against the 18 %
+that two margins of 9 % need, and C1:C2 was 10:9 (52.6 %), which left both margins near 8.7 %.
+With design 4 they were 61.2 % and 43.0 % (copies of the sign-off decks of the pulse-width
+testbench at fast and 220 mV and at slow and 600 mV, run with ngspice), a window of 18.2 %, so
+C1:C2 is now 12:11 (52.2 %), the middle of it. Each design above moved the window by the lag that it cut at slow and
 600 mV, less what it shortened the 65 % '1' at fast and 220 mV. In full pulse-width frames the
 window was 17.2 % on the landed circuit (61.8 % and 44.6 %), 17.7 % with design 2 (61.8 % and
 44.1 %) and 17.5 % with design 3.

@@ -18,7 +18,7 @@ WAVES = "waves.txt"
 COLUMNS = ("clk", "data", "env", "comp")
 BIT_S = 1e-6
 # C1:C2 of the demodulator, in capacitor units: a pulse reads as '1' above this share of the bit
-DECISION_SHARE = 10 / 19
+DECISION_SHARE = 12 / 23
 EXTREMES = ((1, 0.65), (1, 0.80), (0, 0.20), (0, 0.35))
 
 

@@ -23,7 +23,7 @@ carrier loss).
                                                           │ COMP
       hold timer (two R·C timers, Schmitt triggers) ──────┘
           │ ENV
-      demodulator (C1:C2 = 10:9, latch, register) ── DATA, CLK
+      demodulator (C1:C2 = 12:11, latch, register) ── DATA, CLK
 
  EN, TRIM[1:0] ── PTAT bias with start-up ── NB, PB to every block
 ```

@@ -17,7 +17,7 @@ with digital logic, and it has no clocked logic.
                                                           │ COMP
       hold timer (two R·C timers, Schmitt triggers) ──────┘
           │ ENV
-      demodulator (C1:C2 = 10:9, latch, register) ── DATA, CLK
+      demodulator (C1:C2 = 12:11, latch, register) ── DATA, CLK
 
  EN, TRIM[1:0] ── PTAT bias with start-up ── NB, PB to every block
 ```
@@ -143,7 +143,9 @@ and pulse_margin_zero ask (design note "Pulse-width timing").
 The supply current splits as below at tt. The bars of the blocks are their currents without
 carrier, from the model testbench. Together they come to 4.65 uA, against 4.70 uA for the whole
 receiver with EN high and no carrier (current testbench), which also holds the demodulator. The rest of each bar is what the
-carrier adds, mostly the clamp at 600 mV, the release assist after each pulse and switching.
+carrier adds: the signal diode's current into the clamp and sinks, the event sensors up to their
+bound, the release assist after each pulse, the comparator's second stage while COMP is high, and
+switching.
 
 ![supply current by block](datasheet_current.png)
 
