@@ -100,7 +100,7 @@ def measure(folder, vdd, temp_c):
 
     fields = {"vdd": vdd, "vs_rest": vs_rest, "vr_rest": vr_rest, "rf_low": vdd - 0.3, "rf_high": vdd + 0.5,
               "rf_off": vdd - 0.5, "vs_low": vs_rest - 0.06, "vs_high": vs_rest + 0.35,
-              "trip_low": vr_rest - 0.04, "trip_high": vr_rest + 0.01,
+              "trip_low": vr_rest - 0.1, "trip_high": vr_rest + 0.01,
               "fall_high": vr_rest + 0.01, "fall_low": vr_rest - 0.1}
     simulate(folder, "forced", (DECKS / "forced.sp").read_text(), fields)
     source, net = table(folder / "diode.txt", 2)

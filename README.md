@@ -105,10 +105,12 @@ Rows of the project's own:
 | release_mismatch, mean + 3 sigma of 30 seeds (ns) | at most 60 | | 62.5 (open) | |
 
 The model testbench printed the bit-error estimates as values below the range of a double, which
-signoff reads as 0. The supply current at 600 mV rose from 13.84 uA because the release block's
-event sensors now run at four times their current and conduct hard under a large carrier. The
-pulse-width frame reads every extreme pulse on the right side of the 10:9 decision point, with
-the smallest margins given above (design note "Pulse-width timing"). With EN low the macro draws
+signoff reads as 0. Each of the release block's event sensors reaches SENSE through a series
+device that stops its current at a few uA once its event is registered, so the supply current no
+longer grows with the carrier as it did (20.59 uA at tt and 27.69 uA at fast at 600 mV, `signoff
+sim current` on commit 38baca4). The pulse-width frame reads every extreme pulse on the right
+side of the 12:11 decision point, with the smallest margins given above (design note
+"Pulse-width timing"). With EN low the macro draws
 0.002, 0.021 and 0.40 uA at slow, tt and fast (current testbench, before EN rises). At fast most of that is the leakage of the
 comparator's second-stage sink against its off-state pull-up.
 
@@ -216,7 +218,12 @@ hold_time (each of the hold timer's two delays within 48 to 100 ns), pulse_gap (
 gap in the pulse-width frame at 600 mV at least 120 ns, 1.2 times the hold time's slow end),
 pulse_margin_one and pulse_margin_zero (the shortest 65 % '1' and the longest 35 % '0' at least
 9 % of the bit from the decision point at 220 and 600 mV), and release_mismatch (the release at
-slow over 30 fixed seeds, mean + 3 sigma at most 60 ns).
+slow over 30 fixed seeds, mean + 3 sigma at most 60 ns). Three hold the current at large
+carriers: supply_current_corners (the current testbench at 220 and 600 mV at most 25 uA at every
+corner), supply_current_600 (at most 15 uA at tt and 600 mV) and assist_during_carrier (the
+release assist's current while a 600 mV carrier is on at most 1 % of its pull-down current after
+the cut, read from the bound device's own drain current in the release testbench, which the
+release block's schematic allows).
 
 Three planted faults check that the sign-off catches slips: the hold timer with one timing
 resistor at half its length (must fail hold_reject), the detector row drawn with one signal
