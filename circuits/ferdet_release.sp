@@ -59,8 +59,9 @@ xevent SENSE SENSE VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * fire timer
 * events pull QUIET low through 1.5 times the SENSE diode against a PB copy of about 0.8 uA.
-* QUIET carries only device capacitance, so once events stop the small inverter fires the assist
-* some 10 ns (fast) to 20 ns (slow) later, longer than the gap between events near the threshold
+* QUIET carries only device capacitance, so once events stop the small inverters fire the assist
+* as soon as it recharges past mid-rail, which takes longer than the gap between events near the
+* threshold
 xquietpull QUIET SENSE VSS VSS sg13_lv_nmos w=3u l=0.13u
 xquietup QUIET PB VDD VDD sg13_lv_pmos w=8u l=2u
 * threshold near mid-rail, so that at fast QUIET does not fire in the gaps of a steady

@@ -550,8 +550,8 @@ run named in the README's results section unless a row names another run.
        few uA once its event is registered (failure notes "Sensor bound devices loaded SENSE" and
        "Bounded events left some parts unarmed"). The assist's switches hold VS with the full
        bound current while armed, so a firing now ends the arming some 30 ns later (failure note
-       "Assist held VS down while it stayed armed"). Decoding 600 mV draws {IDD_TT600} uA at tt and
-       {IDD_FAST600} uA at fast. clamp_ua is now the clamp device's own current, and the rise of
+       "Assist held VS down while it stayed armed"). Decoding 600 mV draws 14.15 uA at tt and
+       22.83 uA at fast. clamp_ua is now the clamp device's own current, and the rise of
        the tank current is rf_rise_ua.
      - rows supply_current_corners and supply_current_600; the 1000 mV current in the record
        "Characterisation"
@@ -592,5 +592,8 @@ run named in the README's results section unless a row names another run.
    * - H6
      - The four timing rows stood after three recorded attempts.
      - minor
-     - No new attempt was asked. The bound changed them: {TIMING_ROWS}
+     - No new attempt was asked. With the bounded sensors SENSE lets go sooner after a large carrier,
+       and the decision point moved to 12:11: pulse_gap is 121.6 ns at slow, pulse_margin_one
+       9.03 % at fast and 220 mV, pulse_margin_zero 9.16 % at slow and 600 mV and release_mismatch
+       57.4 ns, so all four are met, each with little room.
      - rows pulse_gap, pulse_margin_one, pulse_margin_zero and release_mismatch

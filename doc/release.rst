@@ -105,22 +105,25 @@ sign-off run of .ci/run named in the README's results section):
      - Cut right after a crest
      - Bench phase
    * - Detector: cut to VS below VR (fire delay and pull-down)
-     - 27.2
-     - 23.4
+     - 23.3
+     - 20.8
    * - Comparator: VS below VR to COMP at VDD/2 (filter, hysteresis, two stages)
-     - 29.6
-     - 27.8
+     - 22.5
+     - 22.3
    * - Release
-     - 56.7
-     - 51.1
+     - 45.8
+     - 43.1
 
-The same run gives 35.3 ns at tt and 21.8 ns at fast under 600 mV. The margin at slow is
-about 3 ns. The relation that binds it is the comparator's delay against its current: the
-drawn cell's wiring added 13.6 ns at slow before the second stage and filters were resized
-(failure note "Comparator slower once drawn"), and the output inverter and hysteresis switch,
-lengthened to 0.5 um against the whole-circuit stops, added about 2.4 ns (failure note
-"Pulse-width run stopped at COMP's rising edge"). On commit 24259e4, before that change, single
-runs at slow gave 53.8 ns under 220 mV and 54.0 ns under 400 mV; they were not rerun.
+The same run gives 33.7 ns at tt and 23.4 ns at fast under 600 mV. Before the sensors were
+bounded the release was 56.7 ns at slow (commit 0b41ee9) and then 53.1, 34.5 and 21.8 ns at slow,
+tt and fast (commit e1453bc), so the bound gained 7.3 ns at slow and 0.8 ns at tt and lost 1.6 ns
+at fast, where the assist now fires later after the arming inverter's higher threshold. Over 30
+fixed seeds at slow the release is 57.4 ns mean + 3 sigma (row release_mismatch). The relation
+that binds the release at slow is still the comparator's delay against its current: the drawn
+cell's wiring added 13.6 ns at slow before the second stage and filters were resized (failure
+note "Comparator slower once drawn"), and the output inverter and hysteresis switch, lengthened
+to 0.5 um against the whole-circuit stops, added about 2.4 ns (failure note "Pulse-width run
+stopped at COMP's rising edge").
 
 Review and what changed after it
 --------------------------------

@@ -152,10 +152,10 @@ deck outside the project, schematic of the release block):
      - 115, 135, 177
      - 53.1
    * - 4: sensors bounded, NMOS switches, arming ended by the firing
-     - {GAP_SLOW}
+     - 121.6
      - 90, 102, 135
      - 98, 115, 151
-     - {RELEASE_SLOW}
+     - 45.8
 
 The arming levels of design 4 lie 12 to 20 mV lower than those of design 3, and 8 to 16 mV above
 the release levels, against 25 to 40 mV before. The arm mirror was made a quarter wider so that

@@ -54,19 +54,19 @@ note "Operating point with EN low still needs gmin stepping").
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` on a clean clone of commit e1453bc, with an empty
-HOME. `signoff run signoff/ferdet.toml` took 3228 s wall and 21308 s user plus 72 s system CPU on
-8 cores, and its last line was `SIGNOFF OPEN ferdet (not signed off): 2 passed; open: spec; not
-applicable: logic, liberty, arcs, reference, rebuilt, goals`, with pulse_gap, pulse_margin_one,
-pulse_margin_zero and release_mismatch open (signoff/pending). `signoff run signoff/core.toml`
-took 86 s wall and 111 s user plus 8 s system CPU and ended `SIGNOFF PASS`. The 358 CPU-minutes
-of that run were measured while other simulations ran at low priority on the same machine, so
-they overstate what the sign-off runs take alone, and no run alone was made of this commit. The
-budget of 170 CPU-minutes is not held (signoff/pending). The detector and comparator are
-simulated as their extracted layouts, the other blocks as schematics. Corners are tt (1.2 V,
-27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). Every
-whole-circuit run completed at every corner. The [datasheet](doc/datasheet.md) still gives the
-electrical characteristics of the sign-off run of commit 0b41ee9, except where it names this run.
+Figures from the sign-off run of `.ci/run` on a clean clone of commit 83ec505, with an empty
+HOME. `signoff run signoff/ferdet.toml` took 1916 s wall and 14625 s user plus 44 s system CPU on
+8 cores and ended `SIGNOFF PASS`, and `signoff run signoff/core.toml` took 69 s wall and 96 s
+user plus 9 s system CPU and ended `SIGNOFF PASS`. That is 246 CPU-minutes, measured while the
+characterisation ran at low priority on the same machine. The run of commit cbc996e, alone on
+the machine and with the same circuits, took 13301 s user plus 40 s system CPU for ferdet and
+98 s for core, 224 CPU-minutes, and stopped only in the model testbench at fast (failure note
+"Model testbench's rising sweep started inside the hysteresis"). The budget of 170 CPU-minutes is
+not held (signoff/pending). The detector and comparator are simulated as their extracted layouts, the
+other blocks as schematics. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs)
+and fast (ff, 1.32 V, 70 C, passives bcs). Every whole-circuit run completed at every corner. The
+[datasheet](doc/datasheet.md) still gives most electrical characteristics from the sign-off run
+of commit 0b41ee9, and names this run where it gives its figures.
 
 | Row of the specification | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -75,14 +75,14 @@ electrical characteristics of the sign-off run of commit 0b41ee9, except where i
 | no output edge, 200 mVpp ripple, stretch (edges) | 0 | 0 | 0 | 0 | met |
 | frame under 100 mVpp ripple, 220 mV (bits) | 32 | 32 | 32 | 32 | met |
 | carrier-peak threshold (mV) | 70 to 170 | 118.8 | 101.3 | 143.8 | met |
-| threshold, mean ± 3 sigma of 30 seeds (mV) | 70 to 170 | 108.5 to 129.6 | 92.2 to 110.3 | 135.9 to 150.5 | met |
+| threshold, mean ± 3 sigma of 30 seeds (mV) | 70 to 170 | 108.0 to 129.2 | 91.3 to 110.7 | 131.6 to 155.4 | met |
 | pulse-width frame, 220 and 600 mV (bits) | 32 | 32, 32 | 32, 32 | 32, 32 | met |
 | hold timer, 40 ns glitches passed | 0 | 0 | 0 | 0 | met |
 | hold timer, 120 ns pulses lost | 0 | 0 | 0 | 0 | met |
-| release from a 600 mV carrier (ns) | at most 60 | 34.5 | 53.1 | 21.8 | met |
-| supply current, 220 and 600 mV, extracted core (uA) | at most 25 | 10.84, 20.59 | | | met |
-| bias settling after power-up, EN and a carrier on the ramp (us) | at most 10 | 2.10 | 3.80 | 1.64 | met |
-| model against transistor threshold, difference (mV) | at most 10 | 3.2 | 3.7 | 0.6 | met |
+| release from a 600 mV carrier (ns) | at most 60 | 33.7 | 45.8 | 23.4 | met |
+| supply current, 220 and 600 mV, extracted core (uA) | at most 25 | 11.40, 14.15 | | | met |
+| bias settling after power-up, EN and a carrier on the ramp (us) | at most 10 | 2.76 | 4.79 | 1.85 | met |
+| model against transistor threshold, difference (mV) | at most 10 | 3.2 | 3.7 | 0.1 | met |
 | model bit-error probability at 220 mV, stretch | below 1e-9 | 0 | 0 | 0 | met |
 
 The model rows come from the model testbench, which runs the threshold testbench's blocks at
@@ -98,11 +98,14 @@ Rows of the project's own:
 | enable_decode, bits of the burst after EN from a DC supply | at least 2 | 2 | 2 | 2 |
 | power_up_edges, DATA and CLK edges before the burst on a 1 us ramp | 0 | 0 | 0 | 0 |
 | startup_nb_peak, NB's peak over its final level after EN | at most 1.2 | 1.056 | 1.035 | 1.031 |
+| supply_current_corners, 220 and 600 mV (uA) | at most 25 | 11.40, 14.15 | 7.16, 9.31 | 19.49, 22.83 |
+| supply_current_600, 600 mV (uA) | at most 15 | 14.15 | | |
+| assist_during_carrier, assist's current over its pull-down, 600 mV (%) | at most 1 | 0.095 | 0.119 | 0.071 |
 | hold_time, rise and fall timers (ns) | 48 to 100 | 70.7, 71.8 | 98.3, 99.4 | 49.1, 50.1 |
-| pulse_gap, COMP's shortest gap at 600 mV (ns) | at least 120 | 134.2 | 113.3 (open) | 154.4 |
-| pulse_margin_one, 220 and 600 mV (% of the bit) | at least 9 | 11.0, 19.1 | 13.9, 21.3 | 8.7 (open), 17.0 |
-| pulse_margin_zero, 220 and 600 mV (% of the bit) | at least 9 | 19.0, 10.9 | 15.8, 8.8 (open) | 21.3, 13.0 |
-| release_mismatch, mean + 3 sigma of 30 seeds (ns) | at most 60 | | 62.5 (open) | |
+| pulse_gap, COMP's shortest gap at 600 mV (ns) | at least 120 | 133.8 | 121.6 | 152.4 |
+| pulse_margin_one, 220 and 600 mV (% of the bit) | at least 9 | 11.2, 19.5 | 13.1, 20.8 | 9.03, 17.7 |
+| pulse_margin_zero, 220 and 600 mV (% of the bit) | at least 9 | 18.9, 10.5 | 16.7, 9.16 | 21.0, 12.3 |
+| release_mismatch, mean + 3 sigma of 30 seeds (ns) | at most 60 | | 57.4 | |
 
 The model testbench printed the bit-error estimates as values below the range of a double, which
 signoff reads as 0. Each of the release block's event sensors reaches SENSE through a series

@@ -97,11 +97,11 @@ fed at each corner from the block runs of the model testbench in the same sign-o
 | Frame decoded | 32-bit frame at 220 and 600 mV, with and without 100 mVpp ripple at 220 mV | 32 | 32 | | bits | frame, ripple_frame, transistors |
 | Extreme pulses decoded | 32-bit frame of every pair of '1' at 65 and 80 % and '0' at 20 and 35 %, 220 and 600 mV | 32 | 32 | | bits | pulse_width, transistors |
 | Output edges without carrier | 20 us of 100 or 200 mVpp ripple | | 0 | 0 | edges | ripple_idle, transistors |
-| Release after carrier loss | 600 mV carrier, COMP falling | 21.8 | 35.3 | 56.7 | ns | release, transistors |
+| Release after carrier loss | 600 mV carrier, COMP falling | 23.4 | 33.7 | 45.8 | ns | release, transistors, sign-off run of commit 83ec505 |
 | Hold time | shortest pulse passed, either polarity, 5 ns steps | 50 | 75 | 100 | ns | hold, transistors |
 | DATA setup to CLK, shortest ENV low | all frames | 103.8 | 126.6 | | ns | frame, pulse_width, transistors |
 | DATA hold after CLK, shortest ENV high | all frames | 163.9 | 189.4 | | ns | frame, pulse_width, transistors |
-| Supply current, decoding | tt, frame duty, 220 / 600 mV | | 9.35 / 13.84 | 25 | uA | current, transistors |
+| Supply current, decoding | frame duty, 220 / 600 mV | 7.16 / 9.31 | 11.40 / 14.15 | 19.49 / 22.83 | uA | current, transistors, sign-off run of commit 83ec505 (limit 25 uA, 15 uA at tt and 600 mV) |
 | Supply current, EN high, no carrier | | 2.63 | 4.70 | 9.08 | uA | current, transistors |
 | Supply current, EN low | | 0.002 | 0.020 | 0.38 | uA | current, transistors |
 | Bias settling to 5 % | after power-up, after EN, and on a ramp with a 600 mV carrier | 1.10 | 1.49 | 3.06 | us | startup, transistors |
@@ -116,7 +116,8 @@ fed at each corner from the block runs of the model testbench in the same sign-o
 | Bit-error probability | one carrier decision at 220 mV, estimate | | 10^−22505 | 10^−8017 | | model |
 | Bit-error probability | as above, with 100 mVpp ripple, estimate | | 10^−22400 | 10^−7954 | | model |
 | Junction forward bias, signal diode | 600 mV carrier | 133.6 | 165.2 | 165.2 | mV | release, transistors |
-| Clamp current | 600 mV carrier | 7.11 | 7.15 | 7.19 | uA | release, transistors |
+| Clamp current, the clamp device alone | 600 mV carrier | 3.38 | 3.57 | 3.61 | uA | release (clamp_ua), transistors, sign-off run of commit 83ec505 |
+| Rise of the current drawn from RF, one detector and release block | 600 mV carrier | 4.57 | 5.60 | 6.51 | uA | release (rf_rise_ua), transistors, sign-off run of commit 83ec505 |
 
 The mismatch row gives the lowest mean − 3 sigma (slow) and the highest mean + 3 sigma (fast).
 The comparator figures are taken with VS and VR held by sources at VR's own rest level, which
@@ -133,10 +134,11 @@ threshold it falls from 0.5 to below 1e-9 within 1.2 to 2.5 mV of carrier.
 ![bit-error probability](datasheet_bit_errors.png)
 
 The pulse-width frame reads each extreme pulse as the share of the bit that ENV stays high. The
-demodulator decides at 52.6 % (C1:C2 = 10:9 units), the middle of the window between the
+demodulator decides at 52.2 % (C1:C2 = 12:11 units), the middle of the window between the
 longest 35 % '0' (600 mV, slow) and the shortest 65 % '1' (220 mV, fast), and every pulse lies on
-its side of it at every corner. Both margins are short of the 9 % that the rows pulse_margin_one
-and pulse_margin_zero ask (design note "Pulse-width timing").
+its side of it at every corner, at least 9 % of the bit away (9.03 % and 9.16 % at those two
+cases in the sign-off run of commit 83ec505; design note "Pulse-width timing"). The plot below
+is from the earlier run that it names, with the 10:9 decision point.
 
 ![read share of the extreme pulses](datasheet_pulse_shares.png)
 
