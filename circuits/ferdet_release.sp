@@ -76,20 +76,20 @@ xfirep FIRE FIREB VDD VDD sg13_lv_pmos w=0.6u l=0.5u
 * so arming needs larger events than holding QUIET, and a steady carrier that arms the assist
 * also holds QUIET (nominal levels 98 against 90 mV at slow, 151 against 135 mV at fast).
 * without a firing ARMB recharges on about 100 fF within 100 to 200 ns after the carrier and
-* ends the assist, which never acts at rest. the mirror is a quarter wider than the bound alone
-* allowed, because bounded events below the mean bound left some parts unarmed
+* ends the assist, which never acts at rest. the mirror is a quarter wider than before the
+* bound, because with bounded events some parts never armed at slow
 xarmpull ARMB SENSE VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 xarmup ARMB PB VDD VDD sg13_lv_pmos w=6u l=2u ng=3
 xarmc ARMB VSS cap_cmim w=8u l=8u
 * long devices, because ARMB crosses the threshold slowly once per bit. the weak NMOS puts the
-* threshold well above mid-rail: the bounded events hold ARMB only about 0.4 V down under a
-* large carrier at fast, and with a mid-rail threshold the assist disarmed there before it
-* fired. 6 um long, so the inverter draws little while ARMB sits there
+* threshold well above mid-rail: bounded events hold ARMB less far down than unbounded ones,
+* and with a mid-rail threshold the assist disarmed at fast before it fired. 6 um long, so the
+* inverter draws little while ARMB sits between the rails
 xarmn ARM ARMB VSS VSS sg13_lv_nmos w=0.15u l=6u
 xarmp ARM ARMB VDD VDD sg13_lv_pmos w=0.5u l=2u
-* once the assist fires, a 2 uA PB copy recharges ARMB and ends it some 30 ns later. the NMOS
-* switches hold VS down with the full bound current for as long as the assist is armed, which
-* cost about 1.7 uA at 600 mV and tt with the arming timer alone. FIRE stays low while events
+* once the assist fires, a 2 uA PB copy recharges ARMB and ends it within some tens of ns. the
+* NMOS switches hold VS down with the full bound current for as long as the assist is armed,
+* which cost about 2 uA at 600 mV and tt with the arming timer alone. FIRE stays low while events
 * hold QUIET, so the arming levels do not depend on it
 xarmstop ARMS PB VDD VDD sg13_lv_pmos w=20u l=2u ng=10
 xarmstopsw ARMB FIREB ARMS VDD sg13_lv_pmos w=1u l=0.13u

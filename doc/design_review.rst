@@ -549,7 +549,7 @@ run named in the README's results section unless a row names another run.
      - Each sensor reaches SENSE through a minimum-length NMOS at LIMIT, so its current stops at a
        few uA once its event is registered (failure notes "Sensor bound devices loaded SENSE" and
        "Bounded events left some parts unarmed"). The assist's switches hold VS with the full
-       bound current while armed, so a firing now ends the arming some 30 ns later (failure note
+       bound current while armed, so a firing now ends the arming within some tens of ns (failure note
        "Assist held VS down while it stayed armed"). Decoding 600 mV draws 14.15 uA at tt and
        22.83 uA at fast. clamp_ua is now the clamp device's own current, and the rise of
        the tank current is rf_rise_ua.

@@ -63,8 +63,8 @@ inverters raise FIRE. Events also pull ARMB low through a weaker mirror against 
 copy, so arming needs a larger event than holding QUIET, and an armed assist cannot fire between
 the events of a steady carrier. ARM follows ARMB through an inverter whose threshold lies well
 above mid-rail, because the bounded events hold ARMB only about 0.4 V down under a large carrier
-at fast. Once the assist fires, a 2 uA PB copy switched by FIREB recharges ARMB and ends it some
-30 ns later. Without a firing, ARMB recharges on about 100 fF and disarms 100 to 200 ns after the
+at fast. Once the assist fires, a 2 uA PB copy switched by FIREB recharges ARMB and ends it within some
+tens of ns. Without a firing, ARMB recharges on about 100 fF and disarms 100 to 200 ns after the
 carrier. The assist never acts at rest, because no event has armed it.
 
 The assist's two switches are NMOS devices driven by the active-high ARM and FIRE, between VS

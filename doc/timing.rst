@@ -132,7 +132,7 @@ detector and comparator extracted) its gap is 113.3 ns at slow and 600 mV agains
 Design 4 is the circuit since the current at large carriers was bounded. Each sensor reaches
 SENSE through a series NMOS that stops its current at a few uA, the assist's switches are NMOS
 devices driven by ARM and FIRE, ARM's inverter has its threshold well above mid-rail, and a firing
-ends the arming some 30 ns later (design note "Release after carrier loss"). The bounded sensors
+ends the arming within some tens of ns (design note "Release after carrier loss"). The bounded sensors
 let SENSE go sooner after a large carrier, so the lag at slow and 600 mV fell. Its levels were
 measured with ARM's own switch at VDD/2 on the same slowly falling carrier, and the landed
 circuit's with ARMB at VDD/2, because its PMOS switch had no threshold of its own (single runs of a

@@ -15,7 +15,7 @@ switches keep the bound device at its full 20 uA until ARM falls, so the assist 
 0.55 V, fed through the signal diode from RF, for the 100 to 200 ns that ARMB takes to recharge.
 ARM's first inverter, 2 um wide and 2 um long, conducted while ARMB sat near its threshold.
 
-Fix. A 2 uA PB copy, switched by FIREB, recharges ARMB once the assist fires, so it ends about
-30 ns later, while a carrier that holds QUIET keeps FIRE low and leaves the arming levels alone.
+Fix. A 2 uA PB copy, switched by FIREB, recharges ARMB once the assist fires, so it ends within some
+tens of ns, while a carrier that holds QUIET keeps FIRE low and leaves the arming levels alone.
 The inverter's PMOS is 0.5 um wide and its NMOS 6 um long. The same testbench then drew 13.1 uA
 at tt and 21.1 uA at fast.
