@@ -530,7 +530,8 @@ Review after the timing revision
 
 The landed project was read again at a design review, with its CI run on a clean clone, the
 current testbench run at other corners and carriers, and the current split into its paths with
-0 V sources on copies of that testbench. Its cases are H1 to H6. Figures come from the sign-off
+0 V sources on copies of that testbench. Its cases are H1 to H6. Case H7 came from a later
+reading of the documents against runs of the present circuits. Figures come from the sign-off
 run named in the README's results section unless a row names another run.
 
 .. list-table::
@@ -570,8 +571,9 @@ run named in the README's results section unless a row names another run.
    * - H3
      - The device stress under a large carrier was unknown.
      - moderate
-     - The stress testbench prints each device's largest |Vgs|, |Vgd| and |Vds| at fast, 600 and
-       1000 mV, against 1.65 V.
+     - The stress testbench prints the largest |Vgs|, |Vgd| and |Vds| of each device on the
+       carrier nodes at fast, 600 and 1000 mV, against 1.65 V. Devices off those nodes are not
+       read.
      - record "Characterisation"
    * - H4
      - The characterisation record was empty where it mattered.
@@ -597,3 +599,9 @@ run named in the README's results section unless a row names another run.
        9.03 % at fast and 220 mV, pulse_margin_zero 9.16 % at slow and 600 mV and release_mismatch
        57.4 ns, so all four are met, each with little room.
      - rows pulse_gap, pulse_margin_one, pulse_margin_zero and release_mismatch
+   * - H7
+     - After the rail collapses with EN high, the bias settles slower at slow than the settling
+       row.
+     - moderate
+     - The datasheet and README limit that row and the EN lead to a discharged macro.
+     - none, no testbench collapses the rail

@@ -41,11 +41,13 @@ carrier loss).
 
 A frame starts with a two-bit preamble and ends with two trailer bits, because a bit is decided
 only at the next carrier rising edge. EN must rise at least the start-up time before the
-preamble. The demodulator passes ENV to its logic only once the bias runs: a copy of NB empties
-a capacitor that EN low holds at VDD, and READY then rises at the next time that ENV is low, so
-no CLK edge comes while the bias and the detector settle. In the demodulator testbench
-(`signoff sim`, schematic) READY rises 1.32 us after EN at tt, 2.42 us at slow and 0.71 us at
-fast. A carrier in that time delays the first CLK edge.
+preamble, a time that holds for a power-up of a discharged macro (datasheet, "Ports"). After the
+rail collapses and returns while EN stays high, the bias can take longer to settle at slow. The
+demodulator passes ENV to its logic only once the bias runs: a copy of NB empties a capacitor
+that EN low holds at VDD, and READY then rises at the next time that ENV is low, so no CLK edge
+comes while the bias and the detector settle. In the demodulator testbench (`signoff sim`,
+schematic) READY rises 1.32 us after EN at tt, 2.42 us at slow and 0.71 us at fast. A carrier in
+that time delays the first CLK edge.
 
 While EN is low every node of the macro rests at a rail or on a diode, with VS, VR and COMP at
 VDD and DATA and CLK low, so a testbench can start from a DC supply with EN low. The operating

@@ -3,8 +3,8 @@
 ferdet is a downlink receiver macro for the inductive telemetry radio of an implanted neural
 recorder, in IHP SG13G2. It takes a 40 MHz carrier, keyed on and off with return-to-zero
 pulse-width coding at 1 Mb/s, off the secondary tank and returns the data and a bit clock. It
-draws 9.4 uA at the typical corner while it decodes a 220 mV carrier, from a 1.2 V rail shared
-with digital logic, and it has no clocked logic.
+draws 11.40 uA at the typical corner while it decodes a 220 mV carrier (sign-off run of commit
+83ec505), from a 1.2 V rail shared with digital logic, and it has no clocked logic.
 
 ## Operation
 
@@ -58,6 +58,10 @@ section "TRIM codes" gives the figures that were simulated at the other codes.
 
 A frame starts with two preamble bits and ends with two trailer bits, because a bit is decided
 at the next carrier rising edge. EN must rise at least the start-up time before the preamble.
+The start-up time and the bias settling below hold for a power-up of a discharged macro. After
+the rail collapses and returns while EN stays high, the bias can take longer to settle at slow,
+and in a simulation outside the project's testbenches a burst sent 3.1 us after the rail's
+return lost bits there. Every start-up testbench of the project starts from a discharged macro.
 
 ## Operating conditions
 
@@ -71,7 +75,7 @@ at the next carrier rising edge. EN must rise at least the start-up time before 
 | '0' carrier time, of the bit at the reader's drive | 20 | 25 | 35 | % |
 | Carrier peak at RF for decoding | 220 | | 600 | mV |
 | Supply ripple, 20 MHz square | | | 100 | mVpp |
-| EN high before the preamble | 3.1 | | | us |
+| EN high before the preamble, power-up of a discharged macro | 3.1 | | | us |
 | Load on DATA and CLK | | one kit standard-cell input | | |
 
 The decoding range is the one that the frame testbenches cover. The carrier reaches RF through
@@ -102,9 +106,8 @@ fed at each corner from the block runs of the model testbench in the same sign-o
 | DATA setup to CLK, shortest ENV low | all frames | 103.8 | 126.6 | | ns | frame, pulse_width, transistors |
 | DATA hold after CLK, shortest ENV high | all frames | 163.9 | 189.4 | | ns | frame, pulse_width, transistors |
 | Supply current, decoding | frame duty, 220 / 600 mV | 7.16 / 9.31 | 11.40 / 14.15 | 19.49 / 22.83 | uA | current, transistors, sign-off run of commit 83ec505 (limit 25 uA, 15 uA at tt and 600 mV) |
-| Supply current, EN high, no carrier | | 2.63 | 4.70 | 9.08 | uA | current, transistors |
 | Supply current, EN low | | 0.002 | 0.020 | 0.38 | uA | current, transistors |
-| Bias settling to 5 % | after power-up, after EN, and on a ramp with a 600 mV carrier | 1.10 | 1.49 | 3.06 | us | startup, transistors |
+| Bias settling to 5 % | discharged macro: after power-up, after EN, and on a ramp with a 600 mV carrier | 1.10 | 1.49 | 3.06 | us | startup, transistors |
 | NB peak after EN | over its final level | 1.031 | 1.056 | 1.056 | | startup, transistors |
 | Replica rest offset VR − VS | no carrier | 46.8 | 53.1 | 63.3 | mV | model testbench, transistors |
 | Slope factor n | from the rest offset | 1.235 | 1.276 | 1.330 | | model |
@@ -143,11 +146,10 @@ is from the earlier run that it names, with the 10:9 decision point.
 ![read share of the extreme pulses](datasheet_pulse_shares.png)
 
 The supply current splits as below at tt. The bars of the blocks are their currents without
-carrier, from the model testbench. Together they come to 4.65 uA, against 4.70 uA for the whole
-receiver with EN high and no carrier (current testbench), which also holds the demodulator. The rest of each bar is what the
-carrier adds: the signal diode's current into the clamp and sinks, the event sensors up to their
-bound, the release assist after each pulse, the comparator's second stage while COMP is high, and
-switching.
+carrier, from the model testbench, which does not hold the demodulator, and together they come
+to 4.65 uA. The rest of each bar is what the carrier adds: the signal diode's current into the
+clamp and sinks, the event sensors up to their bound, the release assist after each pulse, the
+comparator's second stage while COMP is high, and switching.
 
 ![supply current by block](datasheet_current.png)
 
