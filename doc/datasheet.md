@@ -3,8 +3,9 @@
 ferdet is a downlink receiver macro for the inductive telemetry radio of an implanted neural
 recorder, in IHP SG13G2. It takes a 40 MHz carrier, keyed on and off with return-to-zero
 pulse-width coding at 1 Mb/s, off the secondary tank and returns the data and a bit clock. It
-draws 11.40 uA at the typical corner while it decodes a 220 mV carrier (sign-off run of commit
-83ec505), from a 1.2 V rail shared with digital logic, and it has no clocked logic.
+draws 11.40 uA at the typical corner while it decodes a 220 mV carrier (transistors, sign-off
+run of commit 83ec505), from a 1.2 V rail shared with digital logic, and it has no clocked
+logic.
 
 ## Operation
 
@@ -145,11 +146,12 @@ is from the earlier run that it names, with the 10:9 decision point.
 
 ![read share of the extreme pulses](datasheet_pulse_shares.png)
 
-The supply current splits as below at tt. The bars of the blocks are their currents without
+The supply current splits as below at tt, in the sign-off run of commit 0b41ee9, before the
+release block and the demodulator changed. The bars of the blocks are their currents without
 carrier, from the model testbench, which does not hold the demodulator, and together they come
 to 4.65 uA. The rest of each bar is what the carrier adds: the signal diode's current into the
-clamp and sinks, the event sensors up to their bound, the release assist after each pulse, the
-comparator's second stage while COMP is high, and switching.
+clamp and sinks, the event sensors, the release assist after each pulse, the comparator's second
+stage while COMP is high, and switching.
 
 ![supply current by block](datasheet_current.png)
 
